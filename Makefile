@@ -1,0 +1,34 @@
+# sutleakcal build
+
+XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
+
+.PHONY: all netlist test test-tcl signoff clean
+all: netlist cosim
+
+include mk/logic.mk
+
+netlist: $(NETLISTS)
+
+# Give every xschem run a private undo store, because runs started in the same second can fail
+build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells \
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(CURDIR)/build/netlist -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* misses a symbol"; rm -f $@; exit 1; }
+
+# Tcl suites and the calcore testbench, summed on the last line
+test: all build/rtl/calcore_tb.vvp
+	tclsh tests/all.tcl
+
+test-tcl:
+	tclsh tests/all.tcl -tcl-only
+
+signoff: all
+	signoff run signoff/sutleakcal.toml
+
+clean:
+	rm -rf build

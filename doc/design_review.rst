@@ -1,0 +1,143 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and who got only
+the specification and the plan. They worked concrete cases by hand and with small sign-only models
+of the engine, and ran no circuit simulation. Every fix below is in the architecture. The last
+column names the test or run that covers each finding, or says that it is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - ngspice devices are silent, so at a fixed code a comparator always gives the same sign. With
+       the target at 70.4 codes a rule of two equal decisions limit-cycles 70, 71, 70 and never holds.
+     - high
+     - An axis holds when its decision reverses right after a one-code step, and moves again when
+       the decision at its held code changes sign. LOCKED is asserted while both axes hold.
+     - calcore testbench, held comparator input case; calibration bench, settle_cycles
+   * - R2
+     - At a 30° axis angle a plain binary search takes a wrong first step and ends 27 codes off,
+       and 21 % of phases miss 25 dB at cycle 32. A target past code 127 wraps to 0.
+     - high
+     - I code on the rising edge and Q code on the falling edge, redundant steps of 32, 24, 18, 13,
+       9, 6, 4, 3, 2, 1 and 1, saturating codes, AM-to-PM at most 20° at -18 dBm.
+     - calcore testbench, 360 phases at ±30°; p1db bench, am_pm_deg; the model over 360 phases is
+       not built yet
+   * - R3
+     - A linear R-2R voltage on a triode gate steps Γin by 0.015 to 0.05 a code. A target at
+       (-0.177, -0.177) is left 0.0166 off, 23.6 dB of cancellation.
+     - high
+     - A code-to-conductance map close to geometric, about 4 % a code.
+     - reach bench, step_max, own row at most 0.006
+   * - R4
+     - With the code square centred on Γ = 0, \|Γin(64,64)\| is about 0.005, and 0.5 dB or 3° allow
+       only 0.0002 to 0.0012 of change against 0.008 to 0.02 from a triode at 0 dBm.
+     - high
+     - The geometric map puts (64,64) near 27 Ω in strong inversion, at \|Γin\| of about 0.15.
+     - reach bench, centre_gamma, own row at least 0.1; linearity bench
+   * - R5
+     - A 30 dB board coupler adds 0.068 to the target, which then needs 0.319 against a reach of
+       0.28, and a target past the last code wraps.
+     - high
+     - The board coupler isolates at least 40 dB at 24.125 GHz, an application condition. The
+       bench coupler has exactly 40 dB along a DAC axis. Codes saturate.
+     - residual bench with the 40 dB coupler at eight phases; calcore testbench, target beyond
+       code 127
+   * - R6
+     - A sign loop ending a full step off on each axis and the comparator's 15 mV at 3σ overran the
+       error allowed in Γrefl (0.018 against 0.0103 to 0.014).
+     - high
+     - Quantization 0.0085 (step at most 0.006) and offsets 0.0044 (0.65 mV at RFIN), comparator σ
+       at most 2 mV, gain 26 dB ±2.
+     - residual bench at every corner and over the mismatch run; the offsets from block runs come
+       with the model, not built yet
+   * - R7
+     - Block compression budgets cascaded to a receiver P1dB of -25.5 to -28.5 dBm.
+     - high
+     - Each stage budgeted at maximum gain, cascade at least -23 dBm.
+     - p1db bench at every corner
+   * - R8
+     - The analog chain settled to 1 % in 4.8 to 6 ns, too slow for a decision half a cycle after a
+       code change.
+     - high
+     - dac7 to ½ LSB in 2.2 ns, bbamp at least 350 MHz into its load, chain at most 4 ns.
+     - calibration bench, settle_ns, own row at most 4 ns
+   * - R9
+     - With VCC ramping over 100 µs and RST_N released early, every search decision comes from a
+       dead receiver and LOCKED rises at the wrong codes. RST_N's release races CLK.
+     - high
+     - BIAS_OK from the bias cell in the VDD domain, a two-flop synchroniser on RST_N's release,
+       codes held at (64,64) with LOCKED low until both.
+     - calcore testbench, early RST_N and late BIAS_OK; startup bench, bias_ok_ns
+   * - R10
+     - The planned runs took 189 CPU minutes, and a fault written as a bare "spec" reruns every row.
+     - medium
+     - Calibration at most 12 and residual at most 5 CPU minutes a run, each fault aimed at one
+       short row at one corner or at a check that does not simulate.
+     - CPU times in the datasheet; the faults are not built yet
+
+The reach at the MIM corners was not among the findings but is known from the plan's own analysis.
+A Q-15 lumped hybrid with ideal terminations reaches only 0.24 to 0.26 there, so it is the first
+row expected to need recorded attempts.
+
+Changed calibration engine
+--------------------------
+
+The engine was changed while it was built, so the change was reviewed the same way by a reviewer
+who read only the specification and the changed plan, and who worked its cases in a sign model of
+its own. The search now has thirteen steps (32, 26, 21, 17, 13, 10, 8, 6, 4, 3, 2, 1 and 1), BIAS_OK
+has a synchroniser of its own, an axis at 0 or 127 that is pushed outward in tracking counts as
+holding, and during the first 8 tracking cycles a move of the other axis releases a hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R11
+     - After the 8-cycle window a held axis is only released by a change of sign. At +30°, phase
+       270°, target (60.43, 105.83) and 0.006 a code, I holds at 62 on a decision that still saw
+       Q at 106, Q then moves to 104, and I stays 2.41 codes off (24.8 dB before offsets). With
+       20° of AM-to-PM one phase locks only after 43.5 cycles, 13.4 codes off.
+     - high
+     - Not made yet. The reviewer's proposal (a held axis steps one code and returns, one axis at
+       a time, with no time limit) was not validated, and removing the window alone made 60 % of
+       phases dither without locking.
+     - calcore testbench, final error at most 2 codes at every phase; 40 phases miss it and are
+       listed in tests/known_misses
+   * - R12
+     - LOCKED rose for half a cycle when both holds met on one edge and the Q hold dropped on the
+       next, once Q saw the I move. At +30°, phase 3°, a settle count from the first rise read 16
+       instead of 25 cycles, in 57 to 62 of 360 phases a sweep.
+     - medium
+     - LOCKED is asserted only after both holds were seen high on a rising and a falling edge. The
+       worst settle is now 28 cycles in the sign model.
+     - calcore testbench, R2 sweeps, settle from the last rise of LOCKED
+   * - R13
+     - A BIAS_OK drop after lock was not said to restart the search, and one-code tracking from
+       (64,64) to (18.7, 61.8) would take at least 46 cycles.
+     - low
+     - The engine already clears codes, steps, holds and counters whenever the synchronised BIAS_OK
+       is low.
+     - calcore testbench, BIAS_OK lost while locked
+   * - R14
+     - The calibration bench did not say when its count starts. A count from RST_N with the bias
+       still starting would exceed 32 cycles.
+     - low
+     - The bench starts from an operating point with the bias up, releases RST_N at 20 ns, counts
+       from that release, and refuses a run where BIAS_OK is low at the release.
+     - calibration bench
+
+The reviewer also noted that one code step is about 17.7 mV at the comparator, not 10 mV, from
+0.006 × 0.468 × 316 mV × 26 dB of gain. It changes no decision.

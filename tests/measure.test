@@ -1,0 +1,87 @@
+# Time-domain measurement tests
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools measure.tcl]
+
+customMatch near {apply {{expected actual} {
+    foreach e $expected a $actual {
+        lassign $e value tolerance
+        if {![string is double -strict $a] || abs($a - $value) > $tolerance} {
+            return 0
+        }
+    }
+    return 1
+}}}
+
+# Sample a function of time on a 10 ps grid
+proc sampled {stop body} {
+    set times {}
+    set values {}
+    for {set k 0} {$k*10e-12 <= $stop + 1e-15} {incr k} {
+        set t [expr {$k*10e-12}]
+        lappend times $t
+        lappend values [apply [list t $body] $t]
+    }
+    return [list $times $values]
+}
+
+test settling-exponential {a 1 ns time constant settles to 1 % in 4.605 ns} -body {
+    lassign [sampled 20e-9 {expr {$t < 2e-9 ? 0.0 : 0.5*(1 - exp(-($t - 2e-9)/1e-9))}}] times values
+    measure::settling $times $values 2e-9 18e-9 0.01
+} -match near -result {{4.605e-9 0.02e-9}}
+
+test settling-falling-step {a falling step settles in the same time} -body {
+    lassign [sampled 20e-9 {expr {$t < 2e-9 ? 0.3 : 0.3 - 0.5*(1 - exp(-($t - 2e-9)/1e-9))}}] times values
+    measure::settling $times $values 2e-9 18e-9 0.01
+} -match near -result {{4.605e-9 0.02e-9}}
+
+test settling-ringing {a late excursion out of the band counts} -body {
+    lassign [sampled 20e-9 {expr {$t < 1e-9 ? 0.0 : ($t > 6e-9 && $t < 7e-9 ? 0.9 : 1.0)}}] times values
+    measure::settling $times $values 1e-9 15e-9 0.01
+} -match near -result {{6e-9 0.011e-9}}
+
+test settling-no-step {a flat waveform has no step to settle} -body {
+    lassign [sampled 10e-9 {expr {0.2}}] times values
+    measure::settling $times $values 1e-9 9e-9 0.01
+} -returnCodes error -match glob -result {*no step*}
+
+test settling-outside {a window past the record fails} -body {
+    lassign [sampled 10e-9 {expr {$t}}] times values
+    measure::settling $times $values 1e-9 12e-9 0.01
+} -returnCodes error -match glob -result {*outside the record*}
+
+test cycles-simple {a flag rising 215 ns after a release at 20 ns is 20 cycles of 10 ns} -body {
+    lassign [sampled 400e-9 {expr {$t > 215e-9 ? 1.2 : 0.0}}] times values
+    measure::settle_cycles $times $values 0.6 20e-9 10e-9
+} -result 20
+
+test cycles-relock {a flag that drops and rises again counts from its final rise} -body {
+    lassign [sampled 400e-9 {expr {($t > 115e-9 && $t < 150e-9) || $t > 255e-9 ? 1.2 : 0.0}}] times values
+    measure::settle_cycles $times $values 0.6 20e-9 10e-9
+} -result 24
+
+test cycles-order {an early rise and a late one give different counts in either order} -body {
+    lassign [sampled 400e-9 {expr {$t > 95e-9 ? 1.2 : 0.0}}] times early
+    lassign [sampled 400e-9 {expr {$t > 305e-9 ? 1.2 : 0.0}}] times late
+    list [measure::settle_cycles $times $early 0.6 20e-9 10e-9] [measure::settle_cycles $times $late 0.6 20e-9 10e-9]
+} -result {8 29}
+
+test cycles-never {a flag low at the end gives no count} -body {
+    lassign [sampled 400e-9 {expr {$t > 100e-9 && $t < 300e-9 ? 1.2 : 0.0}}] times values
+    measure::settle_cycles $times $values 0.6 20e-9 10e-9
+} -result {}
+
+test cycles-before-release {a flag up before the release is refused} -body {
+    lassign [sampled 400e-9 {expr {1.2}}] times values
+    measure::settle_cycles $times $values 0.6 20e-9 10e-9
+} -returnCodes error -match glob -result {*before the release*}
+
+test crossings-directions {crossings report rise and fall} -body {
+    lassign [sampled 100e-9 {expr {$t > 20e-9 && $t < 60e-9 ? 1.0 : 0.0}}] times values
+    lmap c [measure::crossings $times $values 0.5] {lindex $c 1}
+} -result {rise fall}
+
+cleanupTests

@@ -1,0 +1,113 @@
+# Time-domain measurements on ngspice waveforms
+
+namespace eval measure {}
+
+# Linear value of a waveform at time t
+proc measure::value_at {times values t} {
+    set count [llength $times]
+    if {$count == 0} {
+        error "measure: empty waveform"
+    }
+    if {$t <= [lindex $times 0]} {
+        return [lindex $values 0]
+    }
+    if {$t >= [lindex $times end]} {
+        return [lindex $values end]
+    }
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high)/2}]
+        if {[lindex $times $middle] <= $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0)*($t - $t0)/($t1 - $t0)}]
+}
+
+# Times where a waveform crosses a level, with the direction of each crossing
+proc measure::crossings {times values level} {
+    set found {}
+    set previous_t [lindex $times 0]
+    set previous_v [lindex $values 0]
+    foreach t [lrange $times 1 end] v [lrange $values 1 end] {
+        if {($previous_v < $level && $v >= $level) || ($previous_v >= $level && $v < $level)} {
+            set fraction [expr {($level - $previous_v)/($v - $previous_v)}]
+            set direction [expr {$v >= $level ? "rise" : "fall"}]
+            lappend found [list [expr {$previous_t + $fraction*($t - $previous_t)}] $direction]
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    return $found
+}
+
+# Whole clock cycles from a release time to the final rise of a held flag
+#
+# The flag must be high at the end of the record and must not fall after its final rise.
+# Returns an empty string when it is low at the end.
+proc measure::settle_cycles {times flag level release period} {
+    if {$period <= 0} {
+        error "measure: period must be positive"
+    }
+    if {[lindex $flag end] < $level} {
+        return {}
+    }
+    set rise [lindex $times 0]
+    foreach crossing [measure::crossings $times $flag $level] {
+        lassign $crossing t direction
+        if {$direction eq "rise"} {
+            set rise $t
+        }
+    }
+    if {$rise < $release} {
+        error "measure: the flag rose before the release at [format %g $release] s"
+    }
+    return [expr {int(ceil(($rise - $release)/$period - 1e-9))}]
+}
+
+# Time after a step at t0 until a waveform stays within a fraction of the step of its value at t1
+proc measure::settling {times values t0 t1 fraction} {
+    if {$t1 <= $t0} {
+        error "measure: the settling window is empty"
+    }
+    if {$t0 < [lindex $times 0] || $t1 > [lindex $times end]} {
+        error "measure: the settling window lies outside the record"
+    }
+    set start [measure::value_at $times $values $t0]
+    set final [measure::value_at $times $values $t1]
+    set band [expr {abs($final - $start)*$fraction}]
+    if {$band == 0.0} {
+        error "measure: no step between [format %g $t0] and [format %g $t1] s"
+    }
+    # Interpolate the last entry into the band
+    set settled $t0
+    set previous_t $t0
+    set previous_error [expr {abs($start - $final)}]
+    foreach t $times v $values {
+        if {$t <= $t0} {
+            continue
+        }
+        if {$t > $t1} {
+            break
+        }
+        set error [expr {abs($v - $final)}]
+        if {$previous_error > $band && $error <= $band} {
+            set settled [expr {$previous_t + ($t - $previous_t)*($previous_error - $band)/($previous_error - $error)}]
+        } elseif {$error > $band} {
+            set settled $t
+        }
+        set previous_t $t
+        set previous_error $error
+    }
+    return [expr {$settled - $t0}]
+}
