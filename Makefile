@@ -4,8 +4,17 @@ XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all netlist test test-tcl signoff clean
-all: netlist cosim
+.PHONY: all setup netlist test test-tcl signoff clean
+all: setup netlist cosim
+
+# Install what Debian packages, and check the tools that it doesn't
+setup:
+	@command -v tclsh >/dev/null && echo 'package require tcltest' | tclsh >/dev/null 2>&1 || \
+	  { apt-get update -qq && apt-get install -y -qq tcl tcllib; }
+	@for tool in ngspice xschem iverilog vvp; do \
+	  command -v $$tool >/dev/null || { echo "$$tool is missing"; exit 1; }; done
+	@[ -d "$(PDK_ROOT)/ihp-sg13g2" ] || { echo "the IHP SG13G2 kit is missing under PDK_ROOT"; exit 1; }
+	@mkdir -p $(HOME)/.xschem
 
 include mk/logic.mk
 
@@ -28,6 +37,7 @@ test-tcl:
 	tclsh tests/all.tcl -tcl-only
 
 signoff: all
+	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
 	signoff run signoff/sutleakcal.toml
 
 clean:

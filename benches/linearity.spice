@@ -89,7 +89,7 @@ foreach k 0 1 2 3 4
   foreach p 0 1
     let peak = amplitude[$p]
     alter @vrf[sin] = [ 0 $&peak 24.125e9 ]
-    tran 1p 0.3n 0 1p
+    tran 1p 1.2n 0 1p
     wrdata linearity$k$p v(refl) i(vsense)
     echo "$k $p $&ci $&cq" >> linearity_codes.txt
     destroy all

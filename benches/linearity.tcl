@@ -2,9 +2,10 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools phasor.tcl]
+source [file join $root tools figures.tcl]
 
 set frequency 24.125e9
-set fit_from 0.2e-9
+set fit_from 0.9e-9
 
 if {![info exists env(SIGNOFF_DIR)]} {
     puts stderr "linearity: SIGNOFF_DIR is not set"
@@ -45,22 +46,19 @@ if {[catch {
 }
 
 # Largest change from -20 to 0 dBm over the five codes
-set shift_db 0.0
-set shift_deg 0.0
+set changes_db {}
+set changes_deg {}
 foreach k {0 1 2 3 4} {
     if {![info exists gamma($k,0)] || ![info exists gamma($k,1)]} {
         puts stderr "linearity: code $k lacks a run"
         exit 1
     }
-    lassign $gamma($k,0) re0 im0
-    lassign $gamma($k,1) re1 im1
-    set db [expr {20.0*log10(hypot($re1, $im1)/hypot($re0, $im0))}]
-    set turn [expr {atan2($re0*$im1 - $im0*$re1, $re0*$re1 + $im0*$im1)*180.0/acos(-1.0)}]
+    lassign [figures::shift $gamma($k,0) $gamma($k,1)] db turn
     puts stderr [format "linearity: %-10s |gamma| %.4f to %.4f, %+.3f dB, %+.2f deg" \
-        $codes($k) [expr {hypot($re0, $im0)}] [expr {hypot($re1, $im1)}] $db $turn]
-    set shift_db [expr {max($shift_db, abs($db))}]
-    set shift_deg [expr {max($shift_deg, abs($turn))}]
+        $codes($k) [phasor::magnitude $gamma($k,0)] [phasor::magnitude $gamma($k,1)] $db $turn]
+    lappend changes_db $db
+    lappend changes_deg $turn
 }
 
-puts [format "shift_db = %.4f" $shift_db]
-puts [format "shift_deg = %.3f" $shift_deg]
+puts [format "shift_db = %.4f" [figures::largest_abs $changes_db]]
+puts [format "shift_deg = %.3f" [figures::largest_abs $changes_deg]]

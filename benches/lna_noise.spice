@@ -14,7 +14,8 @@ xbbi mixip mixin ifip ifin ib_bbi vcc 0 bbamp
 xbbq mixqp mixqn ifqp ifqn ib_bbq vcc 0 bbamp
 xbias ib_lna ib_mixi ib_mixq ib_bbi ib_bbq bias_ok vcc vdd 0 bias
 
-* LO ports at rest behind their 50 ohm sources
+* LO ports at rest behind their 50 ohm sources, and the IF load of 0.5 pF and the
+* comparator input nMOS held in inversion
 Rlip loip 0 50
 Rlin loin 0 50
 Rlqp loqp 0 50
@@ -23,6 +24,10 @@ Cifip ifip 0 0.5p
 Cifin ifin 0 0.5p
 Cifqp ifqp 0 0.5p
 Cifqn ifqn 0 0.5p
+Xgateip 0 ifip 0 0 sg13_lv_nmos w=16u l=1u ng=4 m=1
+Xgatein 0 ifin 0 0 sg13_lv_nmos w=16u l=1u ng=4 m=1
+Xgateqp 0 ifqp 0 0 sg13_lv_nmos w=16u l=1u ng=4 m=1
+Xgateqn 0 ifqn 0 0 sg13_lv_nmos w=16u l=1u ng=4 m=1
 
 * resistor probe: an rppd alone, fed by a current source
 Iprobe 0 probe dc 1u ac 0

@@ -15,14 +15,21 @@ xbbi mixip mixin ifip ifin ib_bbi vcc 0 bbamp
 xbbq mixqp mixqn ifqp ifqn ib_bbq vcc 0 bbamp
 xbias ib_lna ib_mixi ib_mixq ib_bbi ib_bbq bias_ok vcc vdd 0 bias
 
+* LO ports at rest
 Rlip loip 0 50
 Rlin loin 0 50
 Rlqp loqp 0 50
 Rlqn loqn 0 50
+
+* IF load: 0.5 pF each and the comparator input nMOS held in inversion
 Cifip ifip 0 0.5p
 Cifin ifin 0 0.5p
 Cifqp ifqp 0 0.5p
 Cifqn ifqn 0 0.5p
+Xgateip 0 ifip 0 0 sg13_lv_nmos w=16u l=1u ng=4 m=1
+Xgatein 0 ifin 0 0 sg13_lv_nmos w=16u l=1u ng=4 m=1
+Xgateqp 0 ifqp 0 0 sg13_lv_nmos w=16u l=1u ng=4 m=1
+Xgateqn 0 ifqn 0 0 sg13_lv_nmos w=16u l=1u ng=4 m=1
 
 .control
 sp lin 199 1e9 100e9

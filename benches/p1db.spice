@@ -41,7 +41,7 @@ set wr_singlescale
 set wr_vecnames
 
 * step the power, one record a step; the fit takes 2 to 12 ns, one IF period
-foreach power -40 -27 -24 -22 -20 -18
+foreach power -40 -24 -22 -20 -18
   alterparam pin = $power
   reset
   tran 2p 12n

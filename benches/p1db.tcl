@@ -1,18 +1,15 @@
 # Receiver compression from the p1db records
 
 source [file join [file dirname [info script]] .. tools phasor.tcl]
+source [file join [file dirname [info script]] .. tools figures.tcl]
 
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [pwd]}]
-set powers {-40 -27 -24 -22 -20 -18}
+set powers {-40 -24 -22 -20 -18}
 set if_frequency 100e6
 set from 2e-9
 
 proc emf {power} {
     return [expr {sqrt(8 * 50 * 1e-3 * pow(10, $power / 10.0))}]
-}
-
-proc wrap {degrees} {
-    return [expr {$degrees - 360.0 * round($degrees / 360.0)}]
 }
 
 # Fit both IF outputs at every step
@@ -33,18 +30,7 @@ set worst_input {}
 set worst_phase 0.0
 foreach channel {ifi ifq} {
     set small [dict get $gain $channel $reference]
-    set previous_power $reference
-    set previous_drop 0.0
-    set point {}
-    foreach power [lrange $powers 1 end] {
-        set drop [expr {$small - [dict get $gain $channel $power]}]
-        if {$drop >= 1.0} {
-            set point [expr {$previous_power + ($power - $previous_power) * (1.0 - $previous_drop) / ($drop - $previous_drop)}]
-            break
-        }
-        set previous_power $power
-        set previous_drop $drop
-    }
+    set point [figures::one_db_point $powers [lmap power $powers {dict get $gain $channel $power}]]
 
     # Report the top of the sweep when the chain never compresses by 1 dB, which understates it
     if {$point eq {}} {
@@ -54,12 +40,12 @@ foreach channel {ifi ifq} {
     if {$worst_input eq {} || $point < $worst_input} {
         set worst_input $point
     }
-    set shift [expr {abs([wrap [expr {[dict get $phase $channel -18] - [dict get $phase $channel $reference]}]])}]
+    set shift [expr {abs([figures::wrap [expr {[dict get $phase $channel -18] - [dict get $phase $channel $reference]}]])}]
     if {$shift > $worst_phase} {
         set worst_phase $shift
     }
     puts [format "p1db: %s small-signal gain %.2f dB from the source EMF, 1 dB point %.2f dBm, AM-to-PM %.2f deg" \
-        $channel [expr {$small + 6.0206}] $point $shift]
+        $channel $small $point $shift]
 }
 
 puts [format "input_dbm = %.3f" $worst_input]

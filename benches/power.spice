@@ -7,7 +7,7 @@ supply power of the whole circuit
 .include "$ROOT/benches/models/antenna.spice"
 .include "$ROOT/benches/models/lo.spice"
 .include "$ROOT/benches/models/clock.spice"
-.option method=gear
+.option method=gear reltol=3e-3
 
 * supplies
 Vcc vcc 0 {vcc}
@@ -34,7 +34,7 @@ Cifqn ifqn 0 0.5p
 
 .control
 save i(vcc) i(vdd)
-tran 2p 25n 0 2.5p
+tran 2p 25n 0 1.25p
 meas tran icc avg i(vcc) from=5n to=25n
 meas tran idd avg i(vdd) from=5n to=25n
 let total = -1000*(icc*@vcc[dc] + idd*@vdd[dc])

@@ -95,8 +95,9 @@ while n <= last
     end
   end
 
-* Start from the operating point, so only the hybrid's own ring-down of about 0.2 ns precedes the fit
-  tran 2p 0.25n 0 2p
+* Start from the operating point. The gate networks then shift with the rectified carrier, and
+* 0.6 ns leaves about 0.004 of that drift, which neighbouring codes share.
+  tran 2p 0.6n 0 2p
   wrdata reach_$&n v(refl) i(vsense)
   echo "$&n $&ci $&cq" >> reach_codes.txt
   destroy all

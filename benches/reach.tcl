@@ -4,7 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools phasor.tcl]
 
 set frequency 24.125e9
-set fit_from 0.165e-9
+set fit_from 0.45e-9
 set inside 0.28
 
 if {![info exists env(SIGNOFF_DIR)]} {

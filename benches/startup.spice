@@ -7,17 +7,27 @@ Bias start-up from VCC ramps
 Vcc vcc 0 pwl(0 0 {ramp} {vcc})
 Vdd vdd 0 {vdd}
 
+* ports at rest
 Rrf rfin 0 50
 Rlip loip 0 50
 Rlin loin 0 50
 Rlqp loqp 0 50
 Rlqn loqn 0 50
 xreceiver rfin loip loin loqp loqn ifip ifin ifqp ifqn bias_ok vcc vdd 0 receiver
+
+* IF load: 0.5 pF each and the comparator input nMOS held in inversion
 Cifip ifip 0 0.5p
 Cifin ifin 0 0.5p
 Cifqp ifqp 0 0.5p
 Cifqn ifqn 0 0.5p
-Cok bias_ok 0 10f
+Xgateip 0 ifip 0 0 sg13_lv_nmos w=16u l=1u ng=4 m=1
+Xgatein 0 ifin 0 0 sg13_lv_nmos w=16u l=1u ng=4 m=1
+Xgateqp 0 ifqp 0 0 sg13_lv_nmos w=16u l=1u ng=4 m=1
+Xgateqn 0 ifqn 0 0 sg13_lv_nmos w=16u l=1u ng=4 m=1
+
+* BIAS_OK load: a logic input of the calibration engine
+Xok 0 bias_ok 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+Xokp vdd bias_ok vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 
 .option method=gear reltol=1e-4
 .control

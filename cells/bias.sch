@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 1300 450 0 0 {name=l59 lab=N1}
 C {devices/lab_pin.sym} 1260 480 0 0 {name=l60 lab=VD}
 C {devices/lab_pin.sym} 1300 510 0 0 {name=l61 lab=VSS}
 C {devices/lab_pin.sym} 1300 480 0 0 {name=l62 lab=VSS}
-T {trips near 70 percent} 1320 520 0 0 0.15 0.15 {}
+T {trips below final current} 1320 520 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 480 0 0 {name=M11 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 450 0 0 {name=l63 lab=VCC}
 C {devices/lab_pin.sym} 1580 480 0 0 {name=l64 lab=VSS}
@@ -123,7 +123,7 @@ T {VCC divider} 40 760 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 320 720 0 0 {name=R5 w=0.5e-6 l=811.410e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 320 690 0 0 {name=l69 lab=VQ}
 C {devices/lab_pin.sym} 320 750 0 0 {name=l70 lab=VSS}
-T {trips near 1.55 V} 360 760 0 0 0.15 0.15 {}
+T {trips near 1.5 V} 360 760 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 640 720 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 660 690 0 0 {name=l71 lab=N4}
 C {devices/lab_pin.sym} 620 720 0 0 {name=l72 lab=VQ}

@@ -10,7 +10,8 @@ module calcore_cosim (
   output logic [14:0] pins_out
 );
 
-  calcore core (
+  // Sign polarity at design: a higher I code raises the I output, a higher Q code lowers the Q output
+  calcore #(.INVERT_I(1'b1), .INVERT_Q(1'b0)) core (
     .CLK     (pins_in[4]),
     .RST_N   (pins_in[3]),
     .BIAS_OK (pins_in[2]),

@@ -37,7 +37,7 @@ module calcore_tb;
 
   always #(PERIOD / 2) clk = ~clk;
 
-  calcore dut (
+  calcore #(.INVERT_I(1'b0), .INVERT_Q(1'b0)) dut (
     .CLK(clk), .RST_N(rst_n), .BIAS_OK(bias_ok), .CMPI(cmpi), .CMPQ(cmpq),
     .CODEI(codei), .CODEQ(codeq), .LOCKED(locked)
   );

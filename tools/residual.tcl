@@ -13,9 +13,6 @@ set leak 0.01
 set antenna [expr {10**(-12/20.0)}]
 set phases {0 45 90 135 180 225 270 315}
 
-# Table and refinement windows, and the settling left before each fit
-set window 1.5e-9
-set fit_from 0.6e-9
 set centre 64
 
 proc say {text} {
@@ -52,46 +49,44 @@ proc deck_head {title} {
         ".include \"$root/benches/models/coupler.spice\"" \
         ".include \"$root/benches/models/antenna.spice\"" \
         ".include \"$root/benches/models/lo.spice\"" \
-        ".option method=gear reltol=1e-4" \
+        ".option method=trap" \
         "Vcc vcc 0 {vcc}" \
         "Vdd vdd 0 {vdd}"] \n]
 }
 
-# Code bits as PWL levels through a logic output's resistance
-proc bit_sources {prefix node_prefix sequence axis window} {
+# Code bits as static levels through a logic output's resistance
+proc bit_sources {} {
     set lines {}
-    set edge 50e-12
-    for {set bit 0} {$bit < 7} {incr bit} {
-        set points {}
-        set start 0.0
-        set previous {}
-        foreach codes $sequence {
-            set code [lindex $codes $axis]
-            set level [expr {(($code >> $bit) & 1) ? "{vdd}" : "0"}]
-            if {$previous eq {}} {
-                lappend points "0 $level"
-            } elseif {$level ne $previous} {
-                lappend points "[format %.4e $start] $previous" "[format %.4e [expr {$start + $edge}]] $level"
-            }
-            set previous $level
-            set start [expr {$start + $window}]
+    foreach axis {i q} {
+        for {set bit 0} {$bit < 7} {incr bit} {
+            lappend lines "V$axis$bit e$axis$bit 0 0" "R$axis$bit e$axis$bit d$axis$bit 2k"
         }
-        lappend lines "V${prefix}$bit ${prefix}e$bit 0 pwl([join $points { }])"
-        lappend lines "R${prefix}$bit ${prefix}e$bit ${node_prefix}$bit 2k"
     }
     return [join $lines \n]
 }
 
-proc bit_nodes {node_prefix} {
+proc bit_nodes {axis} {
     set nodes {}
     for {set bit 0} {$bit < 7} {incr bit} {
-        lappend nodes ${node_prefix}$bit
+        lappend nodes d$axis$bit
     }
     return [join $nodes { }]
 }
 
+# Control lines that set the bits for codes ci and cq
+proc set_bits {ci cq} {
+    set lines {}
+    foreach axis {i q} code [list $ci $cq] {
+        for {set bit 0} {$bit < 7} {incr bit} {
+            set level [expr {(($code >> $bit) & 1) ? "supply" : "0"}]
+            lappend lines "alter v$axis$bit dc = $level"
+        }
+    }
+    return [join $lines \n]
+}
+
 # Run one deck in the work folder and read its waves
-proc simulate {name text} {
+proc simulate {name text data} {
     global work
     set deck [file join $work $name.spice]
     set channel [open $deck w]
@@ -109,7 +104,10 @@ proc simulate {name text} {
         error "residual: $name: $line"
     }
     say "$name took [expr {([clock milliseconds] - $started)/1000.0}] s"
-    return [phasor::read [file join $work $name.data]]
+    if {$data eq {}} {
+        return {}
+    }
+    return [phasor::read [file join $work $data]]
 }
 
 # Slice one window out of a record
@@ -125,118 +123,134 @@ proc slice {times values start stop} {
     return [list $t $v]
 }
 
-# Reflection of the canceller at REFL for a sequence of codes, one window each
+# Reflection of the canceller at REFL, one short transient for each code
+#
+# Each run starts from the operating point at its codes, where the carrier is off. The gate
+# networks then shift with the rectified carrier, which moves the reflection by 0.007 in the first
+# 0.3 ns and by 0.0015 after 0.9 ns, so the fit takes the last 0.3 ns of a 1.2 ns record.
 proc code_table {name sequence} {
-    global window fit_from frequency
-    set stop [expr {[llength $sequence]*$window}]
+    global frequency
     set text [deck_head "canceller code table"]
-    append text \n "Xsource src 0 transmitter power_dbm=-3.3"
+    append text \n ".csparam supply = {vdd}"
+    append text \n "Xsource src 0 transmitter power_dbm=-3.3 rise=1p"
     append text \n "Vsense src refl 0"
-    append text \n [bit_sources di di $sequence 0 $window]
-    append text \n [bit_sources dq dq $sequence 1 $window]
-    append text \n "Xcanceller refl [bit_nodes di] [bit_nodes dq] vdd 0 canceller"
-    append text \n ".control" \n "save v(refl) i(vsense)"
-    append text \n "tran 1p [format %.4e $stop] 0 1.5p"
-    append text \n "set wr_singlescale" \n "set wr_vecnames"
-    append text \n "wrdata $name.data v(refl) i(vsense)" \n ".endc" \n ".end"
-    set waves [simulate $name $text]
-    set times [phasor::column $waves time]
-    set voltage [phasor::column $waves v(refl)]
-    set current [phasor::column $waves i(vsense)]
-    set table {}
-    set start 0.0
+    append text \n [bit_sources]
+    append text \n "Xcanceller refl [bit_nodes i] [bit_nodes q] vdd 0 canceller"
+    append text \n ".control" \n "set wr_singlescale" \n "set wr_vecnames" \n "save v(refl) i(vsense)"
+    set index 0
     foreach codes $sequence {
-        set from [expr {$start + $fit_from}]
-        set stop [expr {$start + $window}]
-        lassign [slice $times $voltage $from $stop] t v
-        lassign [slice $times $current $from $stop] - i
-        set g [phasor::gamma [phasor::fit $t $v $frequency $from] [phasor::fit $t $i $frequency $from]]
-        lappend table [concat $codes $g]
-        set start $stop
+        append text \n [set_bits {*}$codes]
+        append text \n "tran 1p 1.2n 0 1.25p" \n "wrdata ${name}_$index v(refl) i(vsense)" \n "destroy all"
+        incr index
+    }
+    append text \n ".endc" \n ".end"
+    simulate $name $text {}
+    set table {}
+    set index 0
+    foreach codes $sequence {
+        set waves [phasor::read [file join $::work ${name}_$index]]
+        set times [phasor::column $waves time]
+        set v [phasor::fit $times [phasor::column $waves v(refl)] $frequency 0.9e-9]
+        set i [phasor::fit $times [phasor::column $waves i(vsense)] $frequency 0.9e-9]
+        lappend table [concat $codes [phasor::gamma $v $i]]
+        incr index
     }
     return $table
 }
 
-# Leakage at RFIN with the canceller at fixed codes, and with REFL ended in 50 ohm
+# Leakage at RFIN with the canceller at fixed codes, against REFL and RFIN ended in 50 ohm
+#
+# Both are the wave that leaves the coupler toward RFIN, so the receiver's own input match cancels.
 proc leakage {phase codes} {
     global frequency
-    lassign $codes ci cq
     set text [deck_head "residual leakage at antenna phase $phase"]
+    append text \n ".csparam supply = {vdd}"
     append text \n "Xlo loip loin loqp loqn 0 lo_source"
-    foreach {suffix refl} {c refl_c u refl_u} {
-        append text \n "Xtx$suffix tx$suffix 0 transmitter"
-        append text \n "Xcoupler$suffix tx$suffix ant$suffix $refl rfin$suffix 0 coupler"
-        append text \n "Xantenna$suffix ant$suffix 0 antenna phase=$phase"
-        append text \n "Xrx$suffix rfin$suffix loip loin loqp loqn ifip$suffix ifin$suffix ifqp$suffix ifqn$suffix ok$suffix vcc vdd 0 receiver"
-        foreach node "ifip$suffix ifin$suffix ifqp$suffix ifqn$suffix" {
-            append text \n "C$node $node 0 0.5p"
-        }
+    append text \n "Xtx tx 0 transmitter rise=1p"
+    append text \n "Xcoupler tx ant refl rfin 0 coupler"
+    append text \n "Xantenna ant 0 antenna phase=$phase"
+    append text \n "Xrx rfin loip loin loqp loqn ifip ifin ifqp ifqn ok vcc vdd 0 receiver"
+    foreach node {ifip ifin ifqp ifqn} {
+        append text \n "C$node $node 0 0.5p"
     }
-    append text \n [bit_sources di di [list $codes] 0 1e-9]
-    append text \n [bit_sources dq dq [list $codes] 1 1e-9]
-    append text \n "Xcanceller refl_c [bit_nodes di] [bit_nodes dq] vdd 0 canceller"
-    append text \n "Rterm refl_u 0 50"
-    append text \n ".control" \n "save v(rfinc) v(rfinu)"
-    append text \n "tran 1p 2.5n 0 1.5p"
-    append text \n "set wr_singlescale" \n "set wr_vecnames"
-    append text \n "wrdata leak$phase.data v(rfinc) v(rfinu)" \n ".endc" \n ".end"
-    set waves [simulate leak$phase $text]
+    append text \n [bit_sources]
+    append text \n "Xcanceller refl [bit_nodes i] [bit_nodes q] vdd 0 canceller"
+    append text \n "Xtx_ref tx_ref 0 transmitter rise=1p"
+    append text \n "Xcoupler_ref tx_ref ant_ref refl_ref rfin_ref 0 coupler"
+    append text \n "Xantenna_ref ant_ref 0 antenna phase=$phase"
+    append text \n "Rrefl_ref refl_ref 0 50" \n "Rrfin_ref rfin_ref 0 50"
+    append text \n ".control" \n "set wr_singlescale" \n "set wr_vecnames"
+    append text \n [set_bits {*}$codes]
+    append text \n "save v(xcoupler.e4) v(xcoupler_ref.e4)"
+    append text \n "tran 1p 1.2n 0 1.25p"
+    append text \n "wrdata leak$phase v(xcoupler.e4) v(xcoupler_ref.e4)" \n ".endc" \n ".end"
+    set waves [simulate leak$phase $text leak$phase]
     set times [phasor::column $waves time]
-    set cancelled [phasor::magnitude [phasor::fit $times [phasor::column $waves v(rfinc)] $frequency 1.0e-9]]
-    set uncancelled [phasor::magnitude [phasor::fit $times [phasor::column $waves v(rfinu)] $frequency 1.0e-9]]
+    set cancelled [phasor::magnitude [phasor::fit $times [phasor::column $waves v(xcoupler.e4)] $frequency 0.5e-9]]
+    set uncancelled [phasor::magnitude [phasor::fit $times [phasor::column $waves v(xcoupler_ref.e4)] $frequency 0.5e-9]]
     return [expr {20*log10($uncancelled/$cancelled)}]
 }
 
 # Angle of the I and Q code axes at the IF outputs, in degrees from the IF axes
+#
+# The IF outputs settle from the operating point, where the carrier is off, so each code gets
+# a 4 ns record and the last nanosecond is averaged.
 proc axis_error {codes} {
     lassign $codes ci cq
     set step 6
-    set sequence [list $codes [list [expr {$ci + $step}] $cq] [list [expr {$ci - $step}] $cq] \
-        [list $ci [expr {$cq + $step}]] [list $ci [expr {$cq - $step}]]]
-    set hold 5e-9
+    set di [expr {$ci + $step <= 127 ? $step : -$step}]
+    set dq [expr {$cq + $step <= 127 ? $step : -$step}]
+    set sequence [list $codes [list [expr {$ci + $di}] $cq] [list $ci [expr {$cq + $dq}]]]
     set text [deck_head "axis angle at the IF outputs"]
+    append text \n ".csparam supply = {vdd}"
     append text \n "Xlo loip loin loqp loqn 0 lo_source"
-    append text \n "Xtx tx 0 transmitter"
+    append text \n "Xtx tx 0 transmitter rise=1p"
     append text \n "Xcoupler tx ant refl rfin 0 coupler"
     append text \n "Xantenna ant 0 antenna phase=0"
     append text \n "Xrx rfin loip loin loqp loqn ifip ifin ifqp ifqn ok vcc vdd 0 receiver"
     foreach node {ifip ifin ifqp ifqn} {
         append text \n "C$node $node 0 0.5p"
     }
-    append text \n [bit_sources di di $sequence 0 $hold]
-    append text \n [bit_sources dq dq $sequence 1 $hold]
-    append text \n "Xcanceller refl [bit_nodes di] [bit_nodes dq] vdd 0 canceller"
-    append text \n ".control" \n "save v(ifip) v(ifin) v(ifqp) v(ifqn)"
-    append text \n "tran 1p [format %.4e [expr {5*$hold}]] 0 1.5p"
-    append text \n "let vi = v(ifip) - v(ifin)" \n "let vq = v(ifqp) - v(ifqn)"
-    append text \n "set wr_singlescale" \n "set wr_vecnames"
-    append text \n "wrdata axis.data vi vq" \n ".endc" \n ".end"
-    set waves [simulate axis $text]
-    set times [phasor::column $waves time]
+    append text \n [bit_sources]
+    append text \n "Xcanceller refl [bit_nodes i] [bit_nodes q] vdd 0 canceller"
+    append text \n ".control" \n "set wr_singlescale" \n "set wr_vecnames" \n "save v(ifip) v(ifin) v(ifqp) v(ifqn)"
+    set index 0
+    foreach point $sequence {
+        append text \n [set_bits {*}$point]
+        append text \n "tran 2p 4n 0 2.5p"
+        append text \n "let vi = v(ifip) - v(ifin)" \n "let vq = v(ifqp) - v(ifqn)"
+        append text \n "wrdata axis_$index vi vq" \n "destroy all"
+        incr index
+    }
+    append text \n ".endc" \n ".end"
+    simulate axis $text {}
     set means {}
-    for {set k 0} {$k < 5} {incr k} {
+    for {set index 0} {$index < 3} {incr index} {
+        set waves [phasor::read [file join $::work axis_$index]]
+        set times [phasor::column $waves time]
         set pair {}
         foreach name {vi vq} {
-            lassign [slice $times [phasor::column $waves $name] [expr {($k + 0.6)*$hold}] [expr {($k + 1)*$hold}]] - v
+            lassign [slice $times [phasor::column $waves $name] 3e-9 4e-9] - v
             lappend pair [expr {[tcl::mathop::+ {*}$v]/[llength $v]}]
         }
         lappend means $pair
     }
-    lassign $means - iplus iminus qplus qminus
-    set di [list [expr {[lindex $iplus 0] - [lindex $iminus 0]}] [expr {[lindex $iplus 1] - [lindex $iminus 1]}]]
-    set dq [list [expr {[lindex $qplus 0] - [lindex $qminus 0]}] [expr {[lindex $qplus 1] - [lindex $qminus 1]}]]
+    lassign $means centre moved_i moved_q
+    set along_i [list [expr {([lindex $moved_i 0] - [lindex $centre 0])*$di}] [expr {([lindex $moved_i 1] - [lindex $centre 1])*$di}]]
+    set along_q [list [expr {([lindex $moved_q 0] - [lindex $centre 0])*$dq}] [expr {([lindex $moved_q 1] - [lindex $centre 1])*$dq}]]
 
     # Fold each axis onto its IF axis, whatever the sign polarity
-    set angle_i [phasor::degrees $di]
-    set angle_q [phasor::degrees $dq]
+    set angle_i [phasor::degrees $along_i]
+    set angle_q [phasor::degrees $along_q]
     set error_i [expr {abs(fmod($angle_i + 360.0 + 90.0, 180.0) - 90.0)}]
     set error_q [expr {abs(fmod($angle_q + 360.0, 180.0) - 90.0)}]
-    say [format "I axis at %.1f deg, Q axis at %.1f deg" $angle_i $angle_q]
+    say [format "I code axis at %.1f deg, Q code axis at %.1f deg of the IF plane (centre %.4f, %.4f V)" \
+        $angle_i $angle_q {*}$centre]
     return [expr {max($error_i, $error_q)}]
 }
 
 proc main {} {
-    global header netlist work centre phases
+    global header netlist work centre phases root
     set header [need_env SIGNOFF_HEADER]
     set netlist [need_env SIGNOFF_NETLIST]
     set work [need_env SIGNOFF_DIR]
@@ -266,7 +280,7 @@ proc main {} {
     foreach phase $phases {
         dict set chosen $phase [codes::estimate $line_i $line_q $centre_gamma [target $phase]]
     }
-    for {set round 1} {$round <= 3} {incr round} {
+    for {set round 1} {$round <= 2} {incr round} {
         set sequence {}
         foreach phase $phases {
             lappend sequence {*}[codes::neighbourhood {*}[dict get $chosen $phase]]

@@ -1,89 +1,0 @@
-reflector code table
-
-.include "$ROOT/spice/canceller.spice"
-* Use trapezoidal steps, because gear at a few ps damps the 24 GHz wave and biases the fit
-.option method=trap reltol=1e-3
-
-Vdd vdd 0 {vdd}
-.csparam supply = {vdd}
-
-* Board coupler port, 50 ohm, -3.3 dBm available
-Vrf source 0 sin(0 0.4325 24.125e9)
-Rsource source port 50
-Vsense port refl 0
-
-* Code bits as static logic levels through a driver's resistance
-Vi0 ei0 0 0
-Vi1 ei1 0 0
-Vi2 ei2 0 0
-Vi3 ei3 0 0
-Vi4 ei4 0 0
-Vi5 ei5 0 0
-Vi6 ei6 0 0
-Vq0 eq0 0 0
-Vq1 eq1 0 0
-Vq2 eq2 0 0
-Vq3 eq3 0 0
-Vq4 eq4 0 0
-Vq5 eq5 0 0
-Vq6 eq6 0 0
-Ri0 ei0 di0 2k
-Ri1 ei1 di1 2k
-Ri2 ei2 di2 2k
-Ri3 ei3 di3 2k
-Ri4 ei4 di4 2k
-Ri5 ei5 di5 2k
-Ri6 ei6 di6 2k
-Rq0 eq0 dq0 2k
-Rq1 eq1 dq1 2k
-Rq2 eq2 dq2 2k
-Rq3 eq3 dq3 2k
-Rq4 eq4 dq4 2k
-Rq5 eq5 dq5 2k
-Rq6 eq6 dq6 2k
-
-Xcanceller refl di0 di1 di2 di3 di4 di5 di6 dq0 dq1 dq2 dq3 dq4 dq5 dq6 vdd 0 canceller
-
-.control
-set wr_singlescale
-set wr_vecnames
-save v(refl) i(vsense)
-let high = supply
-let oldi = vector(7)*0
-let oldq = vector(7)*0
-
-* Grid of every 8th code on both axes, plus code 127
-let grid = vector(17)*8
-let grid[16] = 127
-let n = 0
-
-foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-    let ci = grid[$k]
-    let cq = grid[$j]
-
-* Set the bits that change
-    foreach b 0 1 2 3 4 5 6
-      let level = (floor(ci/2^$b) % 2) * high
-      if level ne oldi[$b]
-        alter vi$b dc = level
-        let oldi[$b] = level
-      end
-      let level = (floor(cq/2^$b) % 2) * high
-      if level ne oldq[$b]
-        alter vq$b dc = level
-        let oldq[$b] = level
-      end
-    end
-
-    tran 2p 0.25n 0 2p
-    wrdata table_$&n v(refl) i(vsense)
-    echo "$&n $&ci $&cq" >> table_codes.txt
-    destroy all
-    setplot const
-    let n = n + 1
-  end
-end
-.endc
-
-.end
