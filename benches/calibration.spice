@@ -9,10 +9,11 @@ calibration of the whole circuit with its engine
 .include "$ROOT/benches/models/clock.spice"
 
 .param antenna_phase=225
-.param release=10n
-* Gear, because trapezoidal steps lost the bbamp's input pair 0.3 ns after a code change, and a
-* looser reltol, because the run is long
-.option method=gear reltol=3e-3
+.param release=5n
+
+* Gear at the default reltol, because trapezoidal steps, and gear at a reltol of 3e-3, both lost
+* the bbamp's saturated input pair 0.3 ns after a large code change
+.option method=gear
 
 * supplies
 Vcc vcc 0 {vcc}
@@ -45,7 +46,7 @@ Cifqn ifqn 0 0.5p
 
 .control
 save v(clk) v(rst_n) v(xdut.bias_ok) v(locked) v(ifip) v(ifin) v(xcoupler.e4) v(xcoupler_ref.e4) v(xdut.di0) v(xdut.di1) v(xdut.di2) v(xdut.di3) v(xdut.di4) v(xdut.di5) v(xdut.di6) v(xdut.dq0) v(xdut.dq1) v(xdut.dq2) v(xdut.dq3) v(xdut.dq4) v(xdut.dq5) v(xdut.dq6)
-tran 2p 350n 0 1.25p
+tran 2p 340n 0 1.25p
 let ifi = v(ifip) - v(ifin)
 let codei = (v(xdut.di0) gt 0.6) + 2*(v(xdut.di1) gt 0.6) + 4*(v(xdut.di2) gt 0.6) + 8*(v(xdut.di3) gt 0.6) + 16*(v(xdut.di4) gt 0.6) + 32*(v(xdut.di5) gt 0.6) + 64*(v(xdut.di6) gt 0.6)
 let codeq = (v(xdut.dq0) gt 0.6) + 2*(v(xdut.dq1) gt 0.6) + 4*(v(xdut.dq2) gt 0.6) + 8*(v(xdut.dq3) gt 0.6) + 16*(v(xdut.dq4) gt 0.6) + 32*(v(xdut.dq5) gt 0.6) + 64*(v(xdut.dq6) gt 0.6)

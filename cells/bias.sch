@@ -230,3 +230,27 @@ C {sg13g2_pr/cap_cmim.sym} 960 1440 0 0 {name=C4 model=cap_cmim w=8.16e-6 l=8.16
 C {devices/lab_pin.sym} 960 1410 0 0 {name=l135 lab=VCC}
 C {devices/lab_pin.sym} 960 1470 0 0 {name=l136 lab=N2}
 T {no BIAS_OK glitch on ramps} 1000 1480 0 0 0.15 0.15 {}
+C {devices/capa.sym} 0 2600 0 0 {name=Cw1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 0 2570 0 0 {name=lw1a lab=IB_LNA}
+C {devices/lab_pin.sym} 0 2630 0 0 {name=lw1b lab=VSS}
+T {wire load, route to the block} 25 2635 0 0 0.15 0.15 {}
+C {devices/capa.sym} 200 2600 0 0 {name=Cw2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 200 2570 0 0 {name=lw2a lab=IB_MIXI}
+C {devices/lab_pin.sym} 200 2630 0 0 {name=lw2b lab=VSS}
+T {wire load, route to the block} 225 2635 0 0 0.15 0.15 {}
+C {devices/capa.sym} 400 2600 0 0 {name=Cw3 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 400 2570 0 0 {name=lw3a lab=IB_MIXQ}
+C {devices/lab_pin.sym} 400 2630 0 0 {name=lw3b lab=VSS}
+T {wire load, route to the block} 425 2635 0 0 0.15 0.15 {}
+C {devices/capa.sym} 600 2600 0 0 {name=Cw4 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 600 2570 0 0 {name=lw4a lab=IB_BBI}
+C {devices/lab_pin.sym} 600 2630 0 0 {name=lw4b lab=VSS}
+T {wire load, route to the block} 625 2635 0 0 0.15 0.15 {}
+C {devices/capa.sym} 800 2600 0 0 {name=Cw5 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 800 2570 0 0 {name=lw5a lab=IB_BBQ}
+C {devices/lab_pin.sym} 800 2630 0 0 {name=lw5b lab=VSS}
+T {wire load, route to the block} 825 2635 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1000 2600 0 0 {name=Cw6 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1000 2570 0 0 {name=lw6a lab=BIAS_OK}
+C {devices/lab_pin.sym} 1000 2630 0 0 {name=lw6b lab=VSS}
+T {wire load, route to the block} 1025 2635 0 0 0.15 0.15 {}

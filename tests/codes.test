@@ -64,4 +64,32 @@ test neighbourhood-corner {the neighbourhood of a corner code is clipped} -body 
     codes::neighbourhood 0 127
 } -result {{0 126} {0 127} {1 126} {1 127}}
 
+
+
+# Skewed map in which each code moves both parts, so a separable guess misses
+proc skewed {ci cq} {
+    return [list $ci $cq [expr {0.1 + 0.004*$ci - 0.0015*$cq}] [expr {-0.2 + 0.001*$ci + 0.0045*$cq}]]
+}
+
+test newton-skewed {one fit of a 3 by 3 neighbourhood lands on the codes of a skewed map} -body {
+    set table [lmap codes [codes::neighbourhood 40 40] {skewed {*}$codes}]
+    set target [lrange [skewed 71 23] 2 3]
+    codes::newton $table $target
+} -result {71 23}
+
+test newton-order {the answer does not depend on the order of the table} -body {
+    set table [lmap codes [codes::neighbourhood 40 40] {skewed {*}$codes}]
+    set target [lrange [skewed 71 23] 2 3]
+    list [codes::newton $table $target] [codes::newton [lreverse $table] $target]
+} -result {{71 23} {71 23}}
+
+test newton-clips {a target past the map is clipped to the code range} -body {
+    set table [lmap codes [codes::neighbourhood 120 5] {skewed {*}$codes}]
+    codes::newton $table [lrange [skewed 150 -10] 2 3]
+} -result {127 0}
+
+test newton-one-axis {codes along one axis only are refused} -body {
+    set table [lmap c {10 11 12} {skewed $c 40}]
+    codes::newton $table {0.0 0.0}
+} -returnCodes error -match glob -result {*do not span both axes*}
 cleanupTests

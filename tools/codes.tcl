@@ -93,3 +93,65 @@ proc codes::neighbourhood {ci cq {reach 1}} {
     }
     return $found
 }
+
+# Codes that a local linear fit of the table puts on the target
+#
+# The fit is Gamma = g0 + a (ci - mean ci) + b (cq - mean cq) with complex g0, a and b, by least
+# squares over the table's entries, and the answer is rounded and kept inside the code range.
+proc codes::newton {table target} {
+    set count [llength $table]
+    if {$count < 3} {
+        error "codes: a local fit needs at least three codes"
+    }
+    set mean_i 0.0
+    set mean_q 0.0
+    foreach entry $table {
+        lassign $entry ci cq
+        set mean_i [expr {$mean_i + $ci/double($count)}]
+        set mean_q [expr {$mean_q + $cq/double($count)}]
+    }
+
+    # Normal equations of the two slopes, shared by the real and imaginary parts
+    foreach name {sii siq sqq ri rq ii iq mean_re mean_im} {
+        set $name 0.0
+    }
+    foreach entry $table {
+        lassign $entry ci cq re im
+        set mean_re [expr {$mean_re + $re/$count}]
+        set mean_im [expr {$mean_im + $im/$count}]
+    }
+    foreach entry $table {
+        lassign $entry ci cq re im
+        set di [expr {$ci - $mean_i}]
+        set dq [expr {$cq - $mean_q}]
+        set sii [expr {$sii + $di*$di}]
+        set siq [expr {$siq + $di*$dq}]
+        set sqq [expr {$sqq + $dq*$dq}]
+        set ri [expr {$ri + $di*($re - $mean_re)}]
+        set rq [expr {$rq + $dq*($re - $mean_re)}]
+        set ii [expr {$ii + $di*($im - $mean_im)}]
+        set iq [expr {$iq + $dq*($im - $mean_im)}]
+    }
+    set det [expr {$sii*$sqq - $siq*$siq}]
+    if {abs($det) < 1e-12} {
+        error "codes: the table's codes do not span both axes"
+    }
+    set a_re [expr {($ri*$sqq - $rq*$siq)/$det}]
+    set b_re [expr {($rq*$sii - $ri*$siq)/$det}]
+    set a_im [expr {($ii*$sqq - $iq*$siq)/$det}]
+    set b_im [expr {($iq*$sii - $ii*$siq)/$det}]
+
+    # Solve a di + b dq = target - g0 for the two code offsets
+    lassign $target target_re target_im
+    set e_re [expr {$target_re - $mean_re}]
+    set e_im [expr {$target_im - $mean_im}]
+    set slope_det [expr {$a_re*$b_im - $b_re*$a_im}]
+    if {abs($slope_det) < 1e-15} {
+        error "codes: the two code axes are parallel in the table"
+    }
+    set di [expr {($e_re*$b_im - $b_re*$e_im)/$slope_det}]
+    set dq [expr {($a_re*$e_im - $e_re*$a_im)/$slope_det}]
+    set ci [expr {min(127, max(0, round($mean_i + $di)))}]
+    set cq [expr {min(127, max(0, round($mean_q + $dq)))}]
+    return [list $ci $cq]
+}

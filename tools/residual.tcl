@@ -280,7 +280,11 @@ proc main {} {
     foreach phase $phases {
         dict set chosen $phase [codes::estimate $line_i $line_q $centre_gamma [target $phase]]
     }
-    for {set round 1} {$round <= 2} {incr round} {
+
+    # Measure the neighbourhood of each estimate, keep the nearest code so far, and move the
+    # estimate to where a local linear fit puts the target
+    set best [dict create]
+    for {set round 1} {$round <= 3} {incr round} {
         set sequence {}
         foreach phase $phases {
             lappend sequence {*}[codes::neighbourhood {*}[dict get $chosen $phase]]
@@ -290,17 +294,29 @@ proc main {} {
         set table [code_table refine$round $sequence]
         set moved 0
         foreach phase $phases {
-            set best [codes::nearest $table [target $phase]]
-            if {[lrange $best 0 1] ne [dict get $chosen $phase]} {
+            set local {}
+            foreach codes [codes::neighbourhood {*}[dict get $chosen $phase]] {
+                lappend local [lsearch -inline -index 0 [lsearch -all -inline -index 1 $table [lindex $codes 1]] [lindex $codes 0]]
+            }
+            set nearest [codes::nearest $local [target $phase]]
+            if {![dict exists $best $phase] || [codes::distance [lrange $nearest 2 3] [target $phase]] <
+                [codes::distance [lrange [dict get $best $phase] 2 3] [target $phase]]} {
+                dict set best $phase $nearest
+            }
+            set next [codes::newton $local [target $phase]]
+            if {$next ne [dict get $chosen $phase]} {
                 set moved 1
             }
-            dict set chosen $phase [lrange $best 0 1]
-            say [format "phase %3d: codes %s, error %.4f" $phase [lrange $best 0 1] \
-                [codes::distance [lrange $best 2 3] [target $phase]]]
+            dict set chosen $phase $next
+            say [format "phase %3d: nearest %s at %.4f, next %s" $phase [lrange $nearest 0 1] \
+                [codes::distance [lrange $nearest 2 3] [target $phase]] $next]
         }
         if {!$moved} {
             break
         }
+    }
+    foreach phase $phases {
+        dict set chosen $phase [lrange [dict get $best $phase] 0 1]
     }
 
     # Transistor transients with and without cancellation
