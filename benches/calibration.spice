@@ -12,7 +12,7 @@ calibration of the whole circuit with its engine
 .param release=5n
 
 * Gear at the default reltol, because trapezoidal steps, and gear at a reltol of 3e-3, both lost
-* the bbamp's saturated input pair 0.3 ns after a large code change
+* the LNA or the bbamp's saturated input pair as a large code change arrived
 .option method=gear
 
 * supplies

@@ -135,7 +135,7 @@ holding, and during the first 8 tracking cycles a move of the other axis release
      - The calibration bench did not say when its count starts. A count from RST_N with the bias
        still starting would exceed 32 cycles.
      - low
-     - The bench starts from an operating point with the bias up, releases RST_N at 20 ns, counts
+     - The bench starts from an operating point with the bias up, releases RST_N at 5 ns, counts
        from that release, and refuses a run where BIAS_OK is low at the release.
      - calibration bench
 

@@ -133,7 +133,13 @@ Code table from short records
    at worst against table errors of 0.003 to 0.007). The table now fits the last 0.3 ns of a 1.2 ns
    record, 0.0015 from steady state.
 
-Calibration bench CPU time
-   The whole circuit runs at 7 to 17 s of CPU for each nanosecond, so 380 ns take far longer than
-   the 12 minutes planned. Device evaluation of the OSDI models takes 80 % of it. Trapezoidal
-   integration halved it, and the run ends 37 cycles after the release.
+Calibration bench CPU time and convergence
+   The whole circuit takes about 8 s of CPU for each nanosecond at 24 GHz, 43 minutes for the
+   340 ns run at tt, far longer than the 12 minutes planned. Loading the PSP and resistor models, which ngspice runs
+   as compiled Verilog-A, takes 80 % of it, and XSPICE's d_cosim also lowers trtol to 1.
+   Trapezoidal integration halved the time, but at 62.5 to 62.8 ns, as the I code stepped from
+   79 to 62, the step collapsed in the bbamp's input pair, which saturates on the negative IF
+   peaks, and in the LNA's second stage. Larger gmin, a shunt resistance, more Newton iterations,
+   damped trapezoidal steps, slower bridge edges and HBTs without self-heating all failed at the
+   same event, and so did gear at a reltol of 3e-3. Gear at the default reltol passed it, so the
+   bench uses it and ends 335 ns after the reset release.

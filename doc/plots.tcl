@@ -41,7 +41,7 @@ file copy -force $source [file join $scratch reach.txt]
 set script [file join $scratch plots.gp]
 set channel [open $script w]
 puts $channel [string map [list @SCRATCH@ $scratch @DOC@ $here] {
-set terminal pngcairo size 640,400 font ",10"
+set terminal pngcairo size 640,400 font ",10" noenhanced
 set output "@DOC@/calibration.png"
 set xlabel "time (ns)"
 set ylabel "code"
@@ -52,8 +52,8 @@ plot "@SCRATCH@/calibration.txt" using 1:2 with steps title "I code", \
      "" using 1:4 with steps title "LOCKED (10 = high)"
 set output "@DOC@/reach.png"
 set size ratio -1
-set xlabel "Re(Gamma_in)"
-set ylabel "Im(Gamma_in)"
+set xlabel "Re Gamma in"
+set ylabel "Im Gamma in"
 set xrange [-0.6:0.6]
 set yrange [-0.6:0.6]
 set object 1 circle at 0,0 size 0.28 fc rgb "gray" lw 1

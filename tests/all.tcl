@@ -46,7 +46,11 @@ proc run_testbench {image} {
         error "tests: $image is missing (make build/rtl/calcore_tb.vvp)"
     }
     catch {exec vvp -n $image 2>@1} output
-    puts $output
+
+    # Indent the testbench's own lines, so that only the sum below reads as the closing line
+    foreach line [split $output \n] {
+        puts "  $line"
+    }
     if {![regexp -line {^(\d+) passed, (\d+) failed$} $output - passed failed]} {
         error "tests: the calcore testbench printed no summary"
     }

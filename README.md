@@ -15,17 +15,52 @@ for Automotive Applications*, section 5.6 (the variable reflector).
 ```
   board (bench models)                  sutleakcal
   TX --> coupler --- antenna (Γant)
-           |-------------------- REFL --> reflector (hybrid, 45° line, nMOS I/Q) <-- gate drive <-- dac7 I, Q <--+
-           |-------------------- RFIN --> lna --+--> gilbert I --> bbamp I --+--> IFIP/IFIN                     |
-                                                |       ^ LOIP/LOIN           +--> strongarm I --+               |
-                                                +--> gilbert Q --> bbamp Q --+--> IFQP/IFQN      +--> calcore ---+
+           |-------------------- REFL --> reflector (hybrid, 45° line, nMOS I/Q) <-- dac7 I, dac7 Q <--+
+           |-------------------- RFIN --> lna --+--> gilbert I --> bbamp I --+--> IFIP/IFIN         |
+                                                |       ^ LOIP/LOIN           +--> strongarm I --+   |
+                                                +--> gilbert Q --> bbamp Q --+--> IFQP/IFQN      +--> calcore
                                                         ^ LOQP/LOQN           +--> strongarm Q --+   (CLK, RST_N,
                        bias --> lna, gilbert, bbamp; BIAS_OK --> calcore                                 BIAS_OK)
 ```
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists, in the sign-off run that .ci/run made on a
+clean clone of commit e45b496 (`signoff run signoff/sutleakcal.toml`), at the typical, slow_cold
+and fast_hot corners, with the worst corner named. That run ended in SIGNOFF FAIL only because
+signoff/pending still listed the residual at eight phases, which it met, and the row has been
+taken off since. Nothing is drawn or extracted yet, and no figure comes from the model, which is
+not built yet. signoff/pending lists each row that is not met, with its reason.
+
+| Row | Limit | tt | Worst | Where | Status |
+|---|---|---|---|---|---|
+| Residual leakage after the start-up search, whole circuit with its engine | at least 25 dB | 32.9 dB | 24.2 dB | slow_cold | met at tt (function_typical), missed at slow_cold, pending |
+| Cycles from reset release until both codes settle and hold | at most 32 | 17 | 23 | slow_cold | met |
+| Comparator input settling after a code change (own row) | at most 4 ns | 3.89 ns | 4.04 ns | fast_hot | missed, pending |
+| Residual leakage at eight antenna phases, codes from the bench's own table search | at least 25 dB | 27.6 dB | 26.2 dB | fast_hot | met on the schematic |
+| The same over 8 fixed-seed mismatch samples at tt | at least 25 dB | | 19.6 dB | sample 2 | missed, pending |
+| Reflector reach | at least 0.28 | 0.302 | 0.262 | slow_cold | missed, pending |
+| Change of \|Γin\| from -20 to 0 dBm | at most 0.5 dB | 0.35 dB | 1.61 dB | fast_hot | missed, pending |
+| Change of the phase of Γin from -20 to 0 dBm | at most 3° | 1.16° | 9.16° | slow_cold | missed, pending |
+| Receiver input 1 dB compression | at least -25 dBm | -21.4 dBm | -22.4 dBm | slow_cold | met |
+| LNA noise figure at 24 GHz, -10 and 85 °C | at most 5.5 dB | 4.08 dB | 4.91 dB | slow_cold, 85 °C | met |
+| LNA stability factor μ, 1 to 100 GHz | at least 1 | 1.19 | 1.17 | slow_cold, 85 °C | met |
+| Bias start-up after the supply ramp | at most 1000 ns | 201 ns | 357 ns | slow_cold | met |
+| Supply power, both supplies | at most 40 mW | 26.6 mW (VCC 14.5 mA, VDD 0.42 mA) | | tt | met |
+| Axis angle at the IF outputs (own row) | at most 30° | 17.8° | 51.0° | slow_cold | missed, pending |
+| Reflector step per code (own row) | at most 0.006 | 0.0176 | 0.0192 | slow_cold | missed, pending |
+| \|Γin(64,64)\| (own row) | at least 0.1 | 0.260 | 0.0957 | slow_cold | missed, pending |
+| AM-to-PM at -18 dBm (own row) | at most 20° | 4.96° | 7.56° | slow_cold | met |
+| Model agreement, logic bench, reset test, flow | | | | | not built, pending |
+
+![Codes and LOCKED in the calibration run at tt](doc/calibration.png)
+
+![Reflection over the walked codes at tt](doc/reach.png)
+
+The two plots are made by `tclsh doc/plots.tcl build/signoff/sutleakcal/spec` from the same run,
+through gnuplot, which only this script needs. doc/datasheet.rst holds the pins, the application
+conditions (the board coupler must isolate at least 40 dB at 24.125 GHz), the block figures and
+the CPU time of each bench.
 
 ## Set-up and use
 
@@ -60,4 +95,4 @@ checks the rest.
 | tools | the phasor fit, the time-domain measurements, the code search and the residual bench |
 | signoff | the configuration, the locked limits copy and the pending list |
 | tests | Tcl suites, the engine's testbench, tests/cases and the known misses |
-| doc | design review, failure notes and datasheet |
+| doc | datasheet, design review, failure notes, and the plots with their generator |
