@@ -129,8 +129,9 @@ All figures are from the schematic, in the sign-off run of this revision at the 
      - 26.2 dB, 15.0°
 
 The receiver's DC gain from RFIN (peak) to the IF outputs is 27.4 dB at tt, the I and Q outputs
-are 90.0° apart, and the LO self-mixing offset with no RF is below 10 µV, all from single
-schematic runs at tt outside the sign-off. The bbamp's output 1 dB point is 0.6 V peak
+are 90.0° apart, and the LO self-mixing offset with no RF is below 10 µV, all from one-off
+schematic runs at tt whose decks are not kept in the project. The block figures in the rest of
+this paragraph come from such runs too. The bbamp's output 1 dB point is 0.6 V peak
 differential against a budget of 0.8 V, and its -3 dB point is 264 MHz with the comparator's
 input counted at its worst, against 350 MHz. The StrongARM decides 1 mV within 0.62 ns at tt and
 0.87 ns at slow_cold. Two fixed-seed mismatch samples gave offsets of -6.6 and -0.2 mV, which is

@@ -73,7 +73,7 @@ passes the tests:
 
 `make` builds the xschem netlists of the leaf cells into build/netlist and the Icarus image of the
 calibration engine into build/rtl. `make test` runs the Tcl suites (phasor fit, time-domain
-measurements, code search) and the engine's self-checking testbench, and ends with a line
+measurements, figures, code search) and the engine's self-checking testbench, and ends with a line
 `N passed, N failed`. Test cases that fail and are kept in are listed in tests/known_misses and
 do not fail the run.
 
