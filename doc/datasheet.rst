@@ -75,7 +75,8 @@ rising and a falling edge.
 Results
 -------
 
-All figures are from the schematic, in the sign-off run of this revision at the corners tt
+All figures are from the schematic, in the sign-off run that .ci/run made on a clean clone of
+commit e45b496, at the corners tt
 (1.2 V, 1.8 V, 27 °C), slow_cold (ss, 1.14 V, 1.71 V, -10 °C) and fast_hot (ff, 1.26 V, 1.89 V,
 85 °C). README.md holds the table of rows. The figures behind it, block by block, follow.
 
@@ -155,8 +156,8 @@ The codes and LOCKED at tt, from the same run (doc/plots.tcl).
 Bench CPU time
 --------------
 
-Each figure is the wall time of one run at tt in the sign-off run of this revision, with eight runs
-sharing eight cores, against the plan's budget for one run.
+Each figure is the wall time of one run at tt in the same sign-off run, with eight runs sharing
+eight cores, against its budget.
 
 .. list-table::
    :header-rows: 1
@@ -190,9 +191,9 @@ sharing eight cores, against the plan's budget for one run.
      - 2 min
 
 The calibration bench misses its budget by far. The whole circuit takes about 8 s of CPU for each
-nanosecond at 24 GHz once the start-up has passed, because the PSP and resistor models, which the simulator loads as
-compiled Verilog-A, take most of each step, and the 1.25 ps step that the bench's accuracy needs
-leaves about 800 steps for each nanosecond. The residual bench misses its budget because each code
+nanosecond at 24 GHz, because the PSP and resistor models, which the simulator loads as compiled
+Verilog-A, take most of each step, and the 1.25 ps step that the bench's accuracy needs leaves
+about 800 steps for each nanosecond. The residual bench misses its budget because each code
 of its table needs a 1.2 ns record for the gate networks to settle under the carrier.
 
 Not built yet
