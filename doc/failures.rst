@@ -134,10 +134,10 @@ Code table from short records
    record, 0.0015 from steady state.
 
 Calibration bench CPU time and convergence
-   The whole circuit takes about 8 s of CPU for each nanosecond at 24 GHz, 43 minutes for the
-   340 ns run at tt, far longer than the 12 minutes planned. Loading the PSP and resistor models, which ngspice runs
-   as compiled Verilog-A, takes 80 % of it, and XSPICE's d_cosim also lowers trtol to 1.
-   Trapezoidal integration halved the time, but at 62.5 to 62.8 ns, as the I code stepped from
+   The whole circuit takes about 8 s of CPU for each nanosecond at 24 GHz, 43 minutes for a 340 ns
+   run at tt, far longer than the 12 minutes planned. Loading the PSP and resistor models, which
+   ngspice runs as compiled Verilog-A, takes 80 % of it, and XSPICE's d_cosim also lowers trtol to
+   one. Trapezoidal integration halved the time, but at 62.5 to 62.8 ns, as the I code stepped from
    79 to 62, the step collapsed in the bbamp's input pair, which saturates on the negative IF
    peaks, and in the LNA's second stage. Larger gmin, a shunt resistance, more Newton iterations,
    damped trapezoidal steps, slower bridge edges and HBTs without self-heating all failed at the
