@@ -35,13 +35,16 @@ Xgatein 0 ifin 0 0 sg13_lv_nmos w=16u l=1u ng=4 m=1
 Xgateqp 0 ifqp 0 0 sg13_lv_nmos w=16u l=1u ng=4 m=1
 Xgateqn 0 ifqn 0 0 sg13_lv_nmos w=16u l=1u ng=4 m=1
 
-.option method=gear reltol=1e-4
+* Trapezoidal steps, because gear damps the carrier and reads 2.6 deg less AM-to-PM at -11 dBm
+* than a run with a 0.4 ps step ceiling. KLU is left out, because the HBTs' self-heating gives
+* NaN under it and the operating point fails at slow_cold.
+.option method=trap reltol=2e-4
 .control
 set wr_singlescale
 set wr_vecnames
 
-* step the power, one record a step; the fit takes 2 to 12 ns, one IF period
-foreach power -40 -24 -22 -20 -18
+* step the power up to -11 dBm, one 12 ns record a step
+foreach power -40 -24 -21 -18 -15 -11
   alterparam pin = $power
   reset
   tran 2p 12n

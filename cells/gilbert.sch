@@ -102,11 +102,11 @@ C {sg13g2_pr/rppd.sym} 0 720 0 0 {name=R9 w=2e-6 l=5.189e-6 model=rppd body=VSS 
 C {devices/lab_pin.sym} 0 690 0 0 {name=l49 lab=EB}
 C {devices/lab_pin.sym} 0 750 0 0 {name=l50 lab=VSS}
 T {quad current} 40 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 320 720 0 0 {name=R10 w=1e-6 l=3.192e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 720 0 0 {name=R10 w=1e-6 l=2.97e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 320 690 0 0 {name=l51 lab=VCC}
 C {devices/lab_pin.sym} 320 750 0 0 {name=l52 lab=OUTP}
 T {load, sets output CM} 360 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 640 720 0 0 {name=R11 w=1e-6 l=3.192e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 640 720 0 0 {name=R11 w=1e-6 l=2.97e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 640 690 0 0 {name=l53 lab=VCC}
 C {devices/lab_pin.sym} 640 750 0 0 {name=l54 lab=OUTN}
 T {load, sets output CM} 680 760 0 0 0.15 0.15 {}

@@ -22,7 +22,7 @@ C {sg13g2_pr/cap_cmim.sym} 640 0 0 0 {name=C1 model=cap_cmim w=20.00e-6 l=20.00e
 C {devices/lab_pin.sym} 640 -30 0 0 {name=l5 lab=RFIN}
 C {devices/lab_pin.sym} 640 30 0 0 {name=l6 lab=IN}
 T {input block} 680 40 0 0 0.15 0.15 {}
-C {ind_q15.sym} 960 0 0 0 {name=L1 l=420p}
+C {ind_q15.sym} 960 0 0 0 {name=L1 l=405p}
 C {devices/lab_pin.sym} 960 -30 0 0 {name=l7 lab=IN}
 C {devices/lab_pin.sym} 960 30 0 0 {name=l8 lab=B1}
 T {base match} 1000 40 0 0 0.15 0.15 {}
@@ -32,7 +32,7 @@ C {devices/lab_pin.sym} 1260 0 0 0 {name=l10 lab=B1}
 C {devices/lab_pin.sym} 1300 30 0 0 {name=l11 lab=E1}
 C {devices/lab_pin.sym} 1300 0 0 0 {name=l12 lab=VSS}
 T {noise match density} 1320 40 0 0 0.15 0.15 {}
-C {ind_q15.sym} 1600 0 0 0 {name=L2 l=100p}
+C {ind_q15.sym} 1600 0 0 0 {name=L2 l=90p}
 C {devices/lab_pin.sym} 1600 -30 0 0 {name=l13 lab=E1}
 C {devices/lab_pin.sym} 1600 30 0 0 {name=l14 lab=VSS}
 T {real part 50 ohm} 1640 40 0 0 0.15 0.15 {}
@@ -96,10 +96,10 @@ C {devices/lab_pin.sym} -20 720 0 0 {name=l46 lab=VR1}
 C {devices/lab_pin.sym} 20 750 0 0 {name=l47 lab=ER}
 C {devices/lab_pin.sym} 20 720 0 0 {name=l48 lab=VSS}
 T {bias replica} 40 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 320 720 0 0 {name=R5 w=1e-6 l=2.805e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 720 0 0 {name=R5 w=1e-6 l=2.68e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 320 690 0 0 {name=l49 lab=ER}
 C {devices/lab_pin.sym} 320 750 0 0 {name=l50 lab=VSS}
-T {sets mirror ratio} 360 760 0 0 0.15 0.15 {}
+T {sets mirror ratio, 5.9 mA at tt} 360 760 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 640 720 0 0 {name=R6 w=1e-6 l=3.734e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 640 690 0 0 {name=l51 lab=VR1}
 C {devices/lab_pin.sym} 640 750 0 0 {name=l52 lab=IN}
