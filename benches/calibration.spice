@@ -1,4 +1,6 @@
 calibration of the whole circuit with its engine
+.param antenna_phase=40
+
 .include "$ROOT/spice/receiver.spice"
 .include "$ROOT/spice/canceller.spice"
 .include "$ROOT/spice/sutleakcal.spice"
@@ -8,12 +10,12 @@ calibration of the whole circuit with its engine
 .include "$ROOT/benches/models/lo.spice"
 .include "$ROOT/benches/models/clock.spice"
 
-.param antenna_phase=225
 .param release=5n
 
-* Gear at the default reltol, because trapezoidal steps, and gear at a reltol of 3e-3, both lost
-* the LNA or the bbamp's saturated input pair as a large code change arrived
-.option method=gear
+* Trapezoidal steps with KLU at a 3.33 ps ceiling, slightly damped (xmu of 0.49), because pure
+* trapezoidal steps collapsed in the LNA under the full leakage at fast_hot, and at 2.5 ps at an I code
+* change 122.8 ns into the run at tt and slow_cold. Gear at 1.25 ps costs twice the CPU.
+.option method=trap klu xmu=0.49
 
 * supplies
 Vcc vcc 0 {vcc}
@@ -33,8 +35,8 @@ Rrfin_ref rfin_ref 0 50
 
 * LO, clock and reset
 Xlo loip loin loqp loqn 0 lo_source
-Xclock clk 0 clock_source vhigh={vdd}
-Xreset rst_n 0 reset_source vhigh={vdd} release={release}
+Xclock clk 0 smooth_clock vhigh={vdd}
+Xreset rst_n 0 smooth_reset vhigh={vdd} release={release}
 
 Xdut rfin refl loip loin loqp loqn ifip ifin ifqp ifqn clk rst_n locked vcc vdd 0 sutleakcal
 
@@ -45,8 +47,12 @@ Cifqp ifqp 0 0.5p
 Cifqn ifqn 0 0.5p
 
 .control
+* Restore the truncation tolerance, because XSPICE cuts trtol to 1 when a deck holds A devices,
+* which holds the steps well below their ceiling and costs a third more CPU
+set xtrtol=7
+
 save v(clk) v(rst_n) v(xdut.bias_ok) v(locked) v(ifip) v(ifin) v(xcoupler.e4) v(xcoupler_ref.e4) v(xdut.di0) v(xdut.di1) v(xdut.di2) v(xdut.di3) v(xdut.di4) v(xdut.di5) v(xdut.di6) v(xdut.dq0) v(xdut.dq1) v(xdut.dq2) v(xdut.dq3) v(xdut.dq4) v(xdut.dq5) v(xdut.dq6)
-tran 2p 340n 0 1.25p
+tran 2p 340n 0 3.33p
 let ifi = v(ifip) - v(ifin)
 let codei = (v(xdut.di0) gt 0.6) + 2*(v(xdut.di1) gt 0.6) + 4*(v(xdut.di2) gt 0.6) + 8*(v(xdut.di3) gt 0.6) + 16*(v(xdut.di4) gt 0.6) + 32*(v(xdut.di5) gt 0.6) + 64*(v(xdut.di6) gt 0.6)
 let codeq = (v(xdut.dq0) gt 0.6) + 2*(v(xdut.dq1) gt 0.6) + 4*(v(xdut.dq2) gt 0.6) + 8*(v(xdut.dq3) gt 0.6) + 16*(v(xdut.dq4) gt 0.6) + 32*(v(xdut.dq5) gt 0.6) + 64*(v(xdut.dq6) gt 0.6)

@@ -74,12 +74,24 @@ if {[catch {
         error "no falling clock edge after the first I code change"
     }
     set settle [measure::settling $times [phasor::column $waves ifi] $start $stop 0.01]
+
+    # Codes a quarter period after every clock edge from the release, where both are steady
+    set instants {}
+    foreach crossing [measure::crossings $times [phasor::column $waves v(clk)] $half] {
+        set t [expr {[lindex $crossing 0] + $period/4}]
+        if {$t > $release && $t < $end} {
+            lappend instants $t
+        }
+    }
+    set travel_i [measure::travel [measure::samples $times $codei $instants] 64]
+    set travel_q [measure::travel [measure::samples $times $codeq $instants] 64]
 } message]} {
     fail $message
 }
 
 puts [format "final codes %d and %d, LOCKED %s" [expr {round([lindex $codei end])}] \
     [expr {round([lindex $codeq end])}] [expr {$cycles eq {} ? "low" : "high"}]]
+puts [format "I code moved %+d from 64 over a path of %d codes, Q code %+d over %d" {*}$travel_i {*}$travel_q]
 if {$cycles eq {}} {
     puts "calibration: LOCKED is low at the end of the record, so settle_cycles is not given"
 } else {

@@ -26,6 +26,88 @@ proc synthetic_point {axis c} {
     return [list $c 0.15 $offset]
 }
 
+customMatch near {apply {{expected actual} {
+    foreach e $expected a $actual {
+        lassign $e value tolerance
+        if {![string is double -strict $a] || abs($a - $value) > $tolerance} {
+            return 0
+        }
+    }
+    return 1
+}}}
+
+test target-bench-board {at 0 deg the antenna term lies along -I, beside the coupler's 0.0214} -body {
+    codes::target 0 0.684 0.01 0.251189
+} -match near -result {{-0.229815 1e-6} {0.0 1e-12}}
+
+test target-quarter-turn {at 90 deg the antenna term moves to -Q} -body {
+    codes::target 90 0.684 0.01 0.251189
+} -match near -result {{0.021374 1e-6} {-0.251189 1e-6}}
+
+test target-garbled {a phase that is not a number is refused} -body {
+    codes::target 90deg 0.684 0.01 0.251189
+} -returnCodes error -match glob -result {*phase must be a number*}
+
+test farthest-first-circuit {a centre code at (0.20, 0.15) puts the farthest target at 40.0 deg} -body {
+    set phase [codes::farthest_phase {0.20 0.15} 0.684 0.01]
+    set target [codes::target $phase 0.684 0.01 0.251189]
+    list $phase [codes::distance $target {0.20 0.15}]
+} -match near -result {{40.02 0.01} {0.48444 1e-4}}
+
+test farthest-beats-neighbours {no phase a degree either side lies farther} -body {
+    set centre {-0.07 0.05}
+    set phase [codes::farthest_phase $centre 0.684 0.01]
+    set best [codes::distance [codes::target $phase 0.684 0.01 0.251189] $centre]
+    set nearer 1
+    foreach step {-1 1} {
+        set other [codes::distance [codes::target [expr {$phase + $step}] 0.684 0.01 0.251189] $centre]
+        if {$other >= $best} {
+            set nearer 0
+        }
+    }
+    set nearer
+} -result 1
+
+test farthest-sign {a centre below the I axis mirrors the phase, and swapping the parts moves it} -body {
+    list [codes::farthest_phase {0.20 -0.15} 0.684 0.01] [codes::farthest_phase {0.15 0.20} 0.684 0.01]
+} -match near -result {{319.98 0.01} {57.25 0.01}}
+
+test farthest-garbled {a reflection given as one number is refused} -body {
+    codes::farthest_phase 0.2 0.684 0.01
+} -returnCodes error -match glob -result {*pair*}
+
+test farthest-centre {a reflection at the centre of the targets has no farthest phase} -body {
+    codes::farthest_phase [list [expr {0.01/(0.684*0.684)}] 0.0] 0.684 0.01
+} -returnCodes error -match glob -result {*every phase*}
+
+# Wave toward RFIN of a linear board, alpha + beta Gamma, for a resistor at REFL
+proc board_wave {alpha beta resistance} {
+    lassign $alpha ar ai
+    lassign $beta br bi
+    set gamma [expr {($resistance - 50.0)/($resistance + 50.0)}]
+    return [list [expr {$ar + $br*$gamma}] [expr {$ai + $bi*$gamma}]]
+}
+
+test board-target-known {a board with alpha = 0.02 - 0.05j and beta = 0.1 + 0.2j nulls at 0.16 + 0.18j} -body {
+    set alpha {0.02 -0.05}
+    set beta {0.1 0.2}
+    codes::board_target [board_wave $alpha $beta 50] [board_wave $alpha $beta 25] 25
+} -match near -result {{0.16 1e-12} {0.18 1e-12}}
+
+test board-target-order {swapping the matched and loaded runs moves the target} -body {
+    set alpha {0.02 -0.05}
+    set beta {0.1 0.2}
+    codes::board_target [board_wave $alpha $beta 25] [board_wave $alpha $beta 50] 25
+} -match near -result {{-0.4933333 1e-6} {-0.18 1e-6}}
+
+test board-target-no-path {a load that changes nothing is refused} -body {
+    codes::board_target {0.02 -0.05} {0.02 -0.05} 25
+} -returnCodes error -match glob -result {*no path through REFL*}
+
+test board-target-garbled {a wave given as one number, or a 50 ohm load, is refused} -body {
+    list [catch {codes::board_target 0.02 {0.02 -0.05} 25} one] [catch {codes::board_target {0 1} {1 0} 50} two]
+} -result {1 1}
+
 test fill-interpolates {a line measured every 8th code is filled linearly} -body {
     set filled [codes::fill {{0 0.0 0.0} {8 0.8 -0.4} {127 1.0 1.0}}]
     list [llength $filled] [lindex $filled 4] [lindex $filled 127]
@@ -60,36 +142,69 @@ test nearest-empty {an empty table is refused} -body {
     codes::nearest {} {0 0}
 } -returnCodes error -match glob -result {*empty table*}
 
-test neighbourhood-corner {the neighbourhood of a corner code is clipped} -body {
-    codes::neighbourhood 0 127
-} -result {{0 126} {0 127} {1 126} {1 127}}
-
-
+# The 3 by 3 codes around a centre
+proc grid {ci cq} {
+    set found {}
+    foreach di {-1 0 1} {
+        foreach dq {-1 0 1} {
+            lappend found [list [expr {$ci + $di}] [expr {$cq + $dq}]]
+        }
+    }
+    return $found
+}
 
 # Skewed map in which each code moves both parts, so a separable guess misses
 proc skewed {ci cq} {
     return [list $ci $cq [expr {0.1 + 0.004*$ci - 0.0015*$cq}] [expr {-0.2 + 0.001*$ci + 0.0045*$cq}]]
 }
 
-test newton-skewed {one fit of a 3 by 3 neighbourhood lands on the codes of a skewed map} -body {
-    set table [lmap codes [codes::neighbourhood 40 40] {skewed {*}$codes}]
+test solve-skewed {one fit of a 3 by 3 neighbourhood lands on the codes of a skewed map} -body {
+    set table [lmap codes [grid 40 40] {skewed {*}$codes}]
     set target [lrange [skewed 71 23] 2 3]
-    codes::newton $table $target
-} -result {71 23}
+    codes::solve $table $target
+} -match near -result {{71.0 1e-9} {23.0 1e-9}}
 
-test newton-order {the answer does not depend on the order of the table} -body {
-    set table [lmap codes [codes::neighbourhood 40 40] {skewed {*}$codes}]
+test solve-order {the answer does not depend on the order of the table} -body {
+    set table [lmap codes [grid 40 40] {skewed {*}$codes}]
     set target [lrange [skewed 71 23] 2 3]
-    list [codes::newton $table $target] [codes::newton [lreverse $table] $target]
-} -result {{71 23} {71 23}}
+    concat [codes::solve $table $target] [codes::solve [lreverse $table] $target]
+} -match near -result {{71.0 1e-9} {23.0 1e-9} {71.0 1e-9} {23.0 1e-9}}
 
-test newton-clips {a target past the map is clipped to the code range} -body {
-    set table [lmap codes [codes::neighbourhood 120 5] {skewed {*}$codes}]
-    codes::newton $table [lrange [skewed 150 -10] 2 3]
-} -result {127 0}
+test solve-clips {a target past the map is clipped to the code range} -body {
+    set table [lmap codes [grid 120 5] {skewed {*}$codes}]
+    codes::solve $table [lrange [skewed 150 -10] 2 3]
+} -result {127.0 0.0}
 
-test newton-one-axis {codes along one axis only are refused} -body {
+test solve-one-axis {codes along one axis only are refused} -body {
     set table [lmap c {10 11 12} {skewed $c 40}]
-    codes::newton $table {0.0 0.0}
+    codes::solve $table {0.0 0.0}
 } -returnCodes error -match glob -result {*do not span both axes*}
+test solve-between-codes {the fit finds a target that lies between codes, not just its rounding} -body {
+    set table [lmap codes [grid 40 40] {skewed {*}$codes}]
+    set target [list [expr {0.1 + 0.004*71.3 - 0.0015*23.6}] [expr {-0.2 + 0.001*71.3 + 0.0045*23.6}]]
+    codes::solve $table $target
+} -match near -result {{71.3 1e-9} {23.6 1e-9}}
+
+test solve-swapped-sign {a map whose Q axis runs the other way puts the answer elsewhere} -body {
+    set table [lmap codes [grid 40 40] {
+        lassign [skewed {*}$codes] ci cq re im
+        list $ci $cq $re [expr {-0.4 - $im}]
+    }]
+    set target [list [expr {0.1 + 0.004*71.3 - 0.0015*23.6}] [expr {-0.2 + 0.001*71.3 + 0.0045*23.6}]]
+    set answer [codes::solve $table $target]
+    expr {abs([lindex $answer 0] - 71.3) > 1 || abs([lindex $answer 1] - 23.6) > 1}
+} -result 1
+
+test cell-corners {a point between codes gives the four corners of its cell} -body {
+    codes::cell 12.4 50.7
+} -result {{12 50} {12 51} {13 50} {13 51}}
+
+test cell-on-code {a point on a code gives that code alone, and an edge of the range gives two} -body {
+    list [codes::cell 12.0 50.0] [codes::cell 127.0 0.5]
+} -result {{{12 50}} {{127 0} {127 1}}}
+
+test cell-garbled {a point outside the code range or not a number is refused} -body {
+    list [catch {codes::cell 128.5 3} one] [catch {codes::cell x 3} two]
+} -result {1 1}
+
 cleanupTests

@@ -84,4 +84,29 @@ test crossings-directions {crossings report rise and fall} -body {
     lmap c [measure::crossings $times $values 0.5] {lindex $c 1}
 } -result {rise fall}
 
+test samples-known {samples of a ramp are its value at each instant} -body {
+    lassign [sampled 10e-9 {expr {$t*1e9}}] times values
+    measure::samples $times $values {1e-9 2.5e-9 7.25e-9}
+} -match near -result {{1.0 1e-9} {2.5 1e-9} {7.25 1e-9}}
+
+test samples-unequal {lists of different length are refused} -body {
+    measure::samples {0 1e-9 2e-9} {0 1} {1e-9}
+} -returnCodes error -match glob -result {*differ in length*}
+
+test travel-search {a search from 64 by 32, 26, 21 and 17 ends 10 up after 96 codes} -body {
+    measure::travel {64 96 96 70 91 91 74 74} 64
+} -result {10 96}
+
+test travel-order {the same codes in another order travel a different path} -body {
+    list [measure::travel {96 70 91 74} 64] [measure::travel {74 91 70 96} 64]
+} -result {{10 96} {32 74}}
+
+test travel-down {a search that goes down gives a negative net move} -body {
+    measure::travel {32 58 41} 64
+} -result {-23 75}
+
+test travel-garbled {a code that is not a number, or no codes at all, is refused} -body {
+    list [catch {measure::travel {64 x 70} 64} one] [catch {measure::travel {} 64} two] [catch {measure::travel {64 70.4} 64} three]
+} -result {1 1 1}
+
 cleanupTests

@@ -9,6 +9,74 @@ proc codes::distance {a b} {
     return [expr {hypot($ar - $br, $ai - $bi)}]
 }
 
+# Reflection that cancels the leakage of the bench board at one antenna phase
+#
+# The bench coupler has S21 S42 = S31 S43 = j pass^2 and S41 = -j leak, so the target
+# -(S21 Gant S42 + S41)/(S31 S43) is leak/pass^2 - Gant, with the leakage along the I axis.
+proc codes::target {phase pass leak antenna} {
+    foreach name {phase pass leak antenna} {
+        if {![string is double -strict [set $name]]} {
+            error "codes: $name must be a number, got '[set $name]'"
+        }
+    }
+    if {$pass <= 0} {
+        error "codes: the coupler pass must be positive"
+    }
+    set angle [expr {$phase*acos(-1.0)/180.0}]
+    return [list [expr {$leak/($pass*$pass) - $antenna*cos($angle)}] [expr {-$antenna*sin($angle)}]]
+}
+
+# Antenna phase, from 0 to 360 degrees, whose target lies farthest from a reflection
+#
+# The targets lie on a circle of the antenna's |Gamma| around leak/pass^2, so the farthest one
+# sits where Gant points from that centre towards the reflection.
+proc codes::farthest_phase {gamma pass leak} {
+    if {[llength $gamma] != 2} {
+        error "codes: a reflection is a pair {re im}, got '$gamma'"
+    }
+    lassign $gamma re im
+    foreach value [list $re $im $pass $leak] {
+        if {![string is double -strict $value]} {
+            error "codes: '$value' is not a number"
+        }
+    }
+    if {$pass <= 0} {
+        error "codes: the coupler pass must be positive"
+    }
+    set dx [expr {$re - $leak/($pass*$pass)}]
+    if {hypot($dx, $im) < 1e-9} {
+        error "codes: the reflection sits at the centre of the targets, so every phase is as far"
+    }
+    set degrees [expr {atan2($im, $dx)*180.0/acos(-1.0)}]
+    return [expr {fmod($degrees + 360.0, 360.0)}]
+}
+
+# Reflection at REFL that nulls the wave toward RFIN of a board as simulated
+#
+# The wave is alpha + beta Gamma for any reflection Gamma at REFL, so two runs fix it: matched,
+# with REFL in z0, and loaded, with REFL in a resistor of the given value.
+proc codes::board_target {matched loaded resistance {z0 50.0}} {
+    foreach pair [list $matched $loaded] {
+        if {[llength $pair] != 2 || ![string is double -strict [lindex $pair 0]] ||
+            ![string is double -strict [lindex $pair 1]]} {
+            error "codes: a wave is a pair {re im}, got '$pair'"
+        }
+    }
+    if {![string is double -strict $resistance] || $resistance <= 0 || $resistance == $z0} {
+        error "codes: the load must be a positive resistance other than $z0 ohm"
+    }
+    set gamma [expr {($resistance - $z0)/($resistance + $z0)}]
+    lassign $matched ar ai
+    lassign $loaded lr li
+    set br [expr {($lr - $ar)/$gamma}]
+    set bi [expr {($li - $ai)/$gamma}]
+    set size [expr {$br*$br + $bi*$bi}]
+    if {$size < 1e-30} {
+        error "codes: the load does not change the wave, so the board has no path through REFL"
+    }
+    return [list [expr {-($ar*$br + $ai*$bi)/$size}] [expr {-($ai*$br - $ar*$bi)/$size}]]
+}
+
 # Linear interpolation of a measured line at every integer code from 0 to 127
 #
 # line is a list of {code re im}, sorted or not, that must span both ends of the code range.
@@ -79,26 +147,11 @@ proc codes::nearest {table target} {
     return $best
 }
 
-# The codes around a centre, clipped to the code range
-proc codes::neighbourhood {ci cq {reach 1}} {
-    set found {}
-    for {set di -$reach} {$di <= $reach} {incr di} {
-        for {set dq -$reach} {$dq <= $reach} {incr dq} {
-            set i [expr {$ci + $di}]
-            set q [expr {$cq + $dq}]
-            if {$i >= 0 && $i <= 127 && $q >= 0 && $q <= 127} {
-                lappend found [list $i $q]
-            }
-        }
-    }
-    return $found
-}
-
-# Codes that a local linear fit of the table puts on the target
+# Codes, not rounded, that a local linear fit of the table puts on the target
 #
 # The fit is Gamma = g0 + a (ci - mean ci) + b (cq - mean cq) with complex g0, a and b, by least
-# squares over the table's entries, and the answer is rounded and kept inside the code range.
-proc codes::newton {table target} {
+# squares over the table's entries, and the answer is kept inside the code range.
+proc codes::solve {table target} {
     set count [llength $table]
     if {$count < 3} {
         error "codes: a local fit needs at least three codes"
@@ -151,7 +204,24 @@ proc codes::newton {table target} {
     }
     set di [expr {($e_re*$b_im - $b_re*$e_im)/$slope_det}]
     set dq [expr {($a_re*$e_im - $e_re*$a_im)/$slope_det}]
-    set ci [expr {min(127, max(0, round($mean_i + $di)))}]
-    set cq [expr {min(127, max(0, round($mean_q + $dq)))}]
-    return [list $ci $cq]
+    return [list [expr {min(127.0, max(0.0, $mean_i + $di))}] [expr {min(127.0, max(0.0, $mean_q + $dq))}]]
+}
+
+# The up to four codes at the corners of the code cell that holds a point
+#
+# The code nearest a target in Gamma lies at one of these corners unless the map is strongly
+# skewed, which is why the refinement measures the whole cell.
+proc codes::cell {ci cq} {
+    foreach value [list $ci $cq] {
+        if {![string is double -strict $value] || $value < 0 || $value > 127} {
+            error "codes: '$value' is not a code from 0 to 127"
+        }
+    }
+    set found {}
+    foreach i [lsort -unique -integer [list [expr {int(floor($ci))}] [expr {int(ceil($ci))}]]] {
+        foreach q [lsort -unique -integer [list [expr {int(floor($cq))}] [expr {int(ceil($cq))}]]] {
+            lappend found [list $i $q]
+        }
+    }
+    return $found
 }

@@ -111,3 +111,33 @@ proc measure::settling {times values t0 t1 fraction} {
     }
     return [expr {$settled - $t0}]
 }
+
+# Values of a waveform at a list of instants
+proc measure::samples {times values instants} {
+    if {[llength $times] != [llength $values]} {
+        error "measure: time and value lists differ in length"
+    }
+    return [lmap t $instants {measure::value_at $times $values $t}]
+}
+
+# Codes an axis travelled from its start: the net move to the last code and the whole path
+#
+# codes holds the code once a step, sampled while it is steady.
+proc measure::travel {codes start} {
+    if {[llength $codes] == 0} {
+        error "measure: no codes to follow"
+    }
+    foreach code [concat [list $start] $codes] {
+        if {![string is double -strict $code] || abs($code - round($code)) > 0.01} {
+            error "measure: '$code' is not a code"
+        }
+    }
+    set previous [expr {round($start)}]
+    set path 0
+    foreach code $codes {
+        set code [expr {round($code)}]
+        incr path [expr {abs($code - $previous)}]
+        set previous $code
+    }
+    return [list [expr {$previous - round($start)}] $path]
+}

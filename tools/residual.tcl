@@ -5,7 +5,6 @@ source [file join $root tools phasor.tcl]
 source [file join $root tools codes.tcl]
 
 set frequency 24.125e9
-set pi [expr {acos(-1.0)}]
 
 # Bench board: each coupler pass, the isolation and the antenna's return loss
 set pass 0.684
@@ -14,6 +13,23 @@ set antenna [expr {10**(-12/20.0)}]
 set phases {0 45 90 135 180 225 270 315}
 
 set centre 64
+
+# Fit the last 0.3 ns of a 1.2 ns record in the code table and the leakage runs alike, because
+# each run starts with the carrier off and the gate networks shift with the rectified carrier
+# for about a nanosecond (0.0015 in Gamma is left after 0.9 ns)
+set record 1.2e-9
+set settled 0.9e-9
+
+# Take the same trapezoidal step ceiling in every deck, because the board's null moves with it
+set ceiling 2.5p
+
+# Stride of the two centre lines and the bound on refinement rounds
+set stride 8
+set rounds 4
+
+# Codes measured so far, as "ci cq" -> {re im}, and the CPU spent in ngspice
+set measured [dict create]
+set cpu 0.0
 
 proc say {text} {
     puts stderr "residual: $text"
@@ -26,15 +42,8 @@ proc need_env {name} {
     return $::env($name)
 }
 
-# Reflection that cancels the leakage, -(S21 Gant S42 + S41)/(S31 S43)
-#
-# S21 S42 = S31 S43 = j pass^2 and S41 = -j leak for the bench coupler.
 proc target {phase} {
-    global pi pass leak antenna
-    set angle [expr {$phase*$pi/180.0}]
-    set re [expr {$leak/($pass*$pass) - $antenna*cos($angle)}]
-    set im [expr {-$antenna*sin($angle)}]
-    return [list $re $im]
+    return [dict get $::targets $phase]
 }
 
 # Common head of every deck
@@ -50,6 +59,7 @@ proc deck_head {title} {
         ".include \"$root/benches/models/antenna.spice\"" \
         ".include \"$root/benches/models/lo.spice\"" \
         ".option method=trap" \
+        ".csparam supply = {vdd}" \
         "Vcc vcc 0 {vcc}" \
         "Vdd vdd 0 {vdd}"] \n]
 }
@@ -73,6 +83,15 @@ proc bit_nodes {axis} {
     return [join $nodes { }]
 }
 
+# Canceller at REFL behind a current sense
+#
+# ngspice draws the mismatch of each device in the order in which instances expand. The
+# canceller is therefore the first instance with mismatch in every deck, so that it gets the
+# same draws in the code table, where it stands alone, and behind the receiver.
+proc canceller {port} {
+    return "[bit_sources]\nVsense $port port 0\nXcanceller port [bit_nodes i] [bit_nodes q] vdd 0 canceller"
+}
+
 # Control lines that set the bits for codes ci and cq
 proc set_bits {ci cq} {
     set lines {}
@@ -85,25 +104,35 @@ proc set_bits {ci cq} {
     return [join $lines \n]
 }
 
-# Run one deck in the work folder and read its waves
+# Run one deck in the work folder, count its CPU time and read its waves
 proc simulate {name text data} {
-    global work
+    global work cpu
     set deck [file join $work $name.spice]
     set channel [open $deck w]
     puts $channel $text
     close $channel
     set log [file join $work $name.log]
-    set started [clock milliseconds]
-    if {[catch {exec sh -c "cd '$work' && ngspice -b '$deck'" > $log 2>@1} message]} {
-        error "residual: ngspice failed on $name (see $log): [string range $message 0 200]"
+
+    # Let the shell report the CPU time of ngspice, because Tcl cannot read a child's
+    set script "cd '$work' && ngspice -b '$deck' > '$log' 2>&1; status=\$?; times; exit \$status"
+    if {[catch {exec sh -c $script 2>@1} times]} {
+        error "residual: ngspice failed on $name (see $log): [string range $times 0 200]"
     }
+    set seconds 0.0
+    if {[regexp {\n\s*(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s\s*$} $times - um us sm ss]} {
+        set seconds [expr {60*$um + $us + 60*$sm + $ss}]
+        set cpu [expr {$cpu + $seconds}]
+    } else {
+        error "residual: no CPU time for $name in '$times'"
+    }
+
     set channel [open $log r]
     set text [read $channel]
     close $channel
     if {[regexp -line {^.*(Error|error:|singular matrix|Timestep too small).*$} $text line]} {
         error "residual: $name: $line"
     }
-    say "$name took [expr {([clock milliseconds] - $started)/1000.0}] s"
+    say [format "%s took %.1f CPU s" $name $seconds]
     if {$data eq {}} {
         return {}
     }
@@ -123,48 +152,96 @@ proc slice {times values start stop} {
     return [list $t $v]
 }
 
-# Reflection of the canceller at REFL, one short transient for each code
+# Reflection at the sensed port of a record
+proc port_gamma {waves} {
+    global frequency settled
+    set times [phasor::column $waves time]
+    set v [phasor::fit $times [phasor::column $waves v(port)] $frequency $settled]
+    set i [phasor::fit $times [phasor::column $waves i(vsense)] $frequency $settled]
+    return [phasor::gamma $v $i]
+}
+
+# Targets of the board as simulated, one for each phase
 #
-# Each run starts from the operating point at its codes, where the carrier is off. The gate
-# networks then shift with the rectified carrier, which moves the reflection by 0.007 in the first
-# 0.3 ns and by 0.0015 after 0.9 ns, so the fit takes the last 0.3 ns of a 1.2 ns record.
-proc code_table {name sequence} {
-    global frequency
+# Trapezoidal steps shift the phase of the bench coupler's lumped quarter-wave sections and of the
+# antenna, so the ideal target leaves 2.3 % of the uncancelled wave at 1.25 ps and 9 % at 2.5 ps.
+# The codes are therefore chosen for the board that the leakage runs simulate, and each phase
+# gets two boards, with REFL in 50 and in 25 ohm.
+proc board_targets {phases} {
+    global frequency record settled ceiling
+    set text "board targets"
+    foreach file {transmitter coupler antenna} {
+        append text \n ".include \"$::root/benches/models/$file.spice\""
+    }
+    append text \n ".option method=trap"
+    set vectors {}
+    foreach phase $phases {
+        foreach load {50 25} {
+            set name ${phase}_$load
+            append text \n "Xtx_$name tx_$name 0 transmitter rise=1p"
+            append text \n "Xcoupler_$name tx_$name ant_$name refl_$name rfin_$name 0 coupler"
+            append text \n "Xantenna_$name ant_$name 0 antenna phase=$phase"
+            append text \n "Rrefl_$name refl_$name 0 $load" \n "Rrfin_$name rfin_$name 0 50"
+            lappend vectors v(xcoupler_$name.e4)
+        }
+    }
+    append text \n ".control" \n "set wr_singlescale" \n "set wr_vecnames" \n "save $vectors"
+    append text \n "tran 1p $record 0 $ceiling" \n "wrdata board $vectors" \n ".endc" \n ".end"
+    set waves [simulate board $text board]
+    set times [phasor::column $waves time]
+    set targets [dict create]
+    foreach phase $phases {
+        set pair {}
+        foreach load {50 25} {
+            lappend pair [phasor::fit $times [phasor::column $waves v(xcoupler_${phase}_$load.e4)] $frequency $settled]
+        }
+        dict set targets $phase [codes::board_target {*}$pair 25]
+    }
+    return $targets
+}
+
+# Measure the reflection of the canceller alone at the codes not yet in the table
+proc measure_codes {name sequence} {
+    global measured record ceiling
+    set sequence [lsort -unique [lmap codes $sequence {
+        if {[dict exists $measured $codes]} continue
+        set codes
+    }]]
+    if {[llength $sequence] == 0} {
+        return
+    }
+    say "$name: [llength $sequence] codes"
     set text [deck_head "canceller code table"]
-    append text \n ".csparam supply = {vdd}"
-    append text \n "Xsource src 0 transmitter power_dbm=-3.3 rise=1p"
-    append text \n "Vsense src refl 0"
-    append text \n [bit_sources]
-    append text \n "Xcanceller refl [bit_nodes i] [bit_nodes q] vdd 0 canceller"
-    append text \n ".control" \n "set wr_singlescale" \n "set wr_vecnames" \n "save v(refl) i(vsense)"
+    append text \n [canceller refl]
+    append text \n "Xsource refl 0 transmitter power_dbm=-3.3 rise=1p"
+    append text \n ".control" \n "set wr_singlescale" \n "set wr_vecnames" \n "save v(port) i(vsense)"
     set index 0
     foreach codes $sequence {
         append text \n [set_bits {*}$codes]
-        append text \n "tran 1p 1.2n 0 1.25p" \n "wrdata ${name}_$index v(refl) i(vsense)" \n "destroy all"
+        append text \n "tran 1p $record 0 $ceiling" \n "wrdata ${name}_$index v(port) i(vsense)" \n "destroy all"
         incr index
     }
     append text \n ".endc" \n ".end"
     simulate $name $text {}
-    set table {}
     set index 0
     foreach codes $sequence {
-        set waves [phasor::read [file join $::work ${name}_$index]]
-        set times [phasor::column $waves time]
-        set v [phasor::fit $times [phasor::column $waves v(refl)] $frequency 0.9e-9]
-        set i [phasor::fit $times [phasor::column $waves i(vsense)] $frequency 0.9e-9]
-        lappend table [concat $codes [phasor::gamma $v $i]]
+        dict set measured $codes [port_gamma [phasor::read [file join $::work ${name}_$index]]]
         incr index
     }
-    return $table
+}
+
+proc entry {codes} {
+    return [concat $codes [dict get $::measured $codes]]
 }
 
 # Leakage at RFIN with the canceller at fixed codes, against REFL and RFIN ended in 50 ohm
 #
-# Both are the wave that leaves the coupler toward RFIN, so the receiver's own input match cancels.
+# Both are the wave that leaves the coupler toward RFIN, so the receiver's own input match
+# cancels. Returns the residual in dB and the canceller's reflection in the circuit.
 proc leakage {phase codes} {
-    global frequency
+    global frequency record settled ceiling
     set text [deck_head "residual leakage at antenna phase $phase"]
-    append text \n ".csparam supply = {vdd}"
+    append text \n [canceller refl]
     append text \n "Xlo loip loin loqp loqn 0 lo_source"
     append text \n "Xtx tx 0 transmitter rise=1p"
     append text \n "Xcoupler tx ant refl rfin 0 coupler"
@@ -173,36 +250,36 @@ proc leakage {phase codes} {
     foreach node {ifip ifin ifqp ifqn} {
         append text \n "C$node $node 0 0.5p"
     }
-    append text \n [bit_sources]
-    append text \n "Xcanceller refl [bit_nodes i] [bit_nodes q] vdd 0 canceller"
     append text \n "Xtx_ref tx_ref 0 transmitter rise=1p"
     append text \n "Xcoupler_ref tx_ref ant_ref refl_ref rfin_ref 0 coupler"
     append text \n "Xantenna_ref ant_ref 0 antenna phase=$phase"
     append text \n "Rrefl_ref refl_ref 0 50" \n "Rrfin_ref rfin_ref 0 50"
     append text \n ".control" \n "set wr_singlescale" \n "set wr_vecnames"
     append text \n [set_bits {*}$codes]
-    append text \n "save v(xcoupler.e4) v(xcoupler_ref.e4)"
-    append text \n "tran 1p 1.2n 0 1.25p"
-    append text \n "wrdata leak$phase v(xcoupler.e4) v(xcoupler_ref.e4)" \n ".endc" \n ".end"
+    append text \n "save v(xcoupler.e4) v(xcoupler_ref.e4) v(port) i(vsense)"
+    append text \n "tran 1p $record 0 $ceiling"
+    append text \n "wrdata leak$phase v(xcoupler.e4) v(xcoupler_ref.e4) v(port) i(vsense)" \n ".endc" \n ".end"
     set waves [simulate leak$phase $text leak$phase]
     set times [phasor::column $waves time]
-    set cancelled [phasor::magnitude [phasor::fit $times [phasor::column $waves v(xcoupler.e4)] $frequency 0.5e-9]]
-    set uncancelled [phasor::magnitude [phasor::fit $times [phasor::column $waves v(xcoupler_ref.e4)] $frequency 0.5e-9]]
-    return [expr {20*log10($uncancelled/$cancelled)}]
+    set cancelled [phasor::magnitude [phasor::fit $times [phasor::column $waves v(xcoupler.e4)] $frequency $settled]]
+    set uncancelled [phasor::magnitude [phasor::fit $times [phasor::column $waves v(xcoupler_ref.e4)] $frequency $settled]]
+    return [list [expr {20*log10($uncancelled/$cancelled)}] [port_gamma $waves]]
 }
 
 # Angle of the I and Q code axes at the IF outputs, in degrees from the IF axes
 #
 # The IF outputs settle from the operating point, where the carrier is off, so each code gets
-# a 4 ns record and the last nanosecond is averaged.
+# a 3 ns record and its last 0.5 ns is averaged. The differences between the three codes settle
+# sooner than the outputs themselves, to within 0.6 deg at 2.5 ns.
 proc axis_error {codes} {
+    global ceiling
     lassign $codes ci cq
     set step 6
     set di [expr {$ci + $step <= 127 ? $step : -$step}]
     set dq [expr {$cq + $step <= 127 ? $step : -$step}]
     set sequence [list $codes [list [expr {$ci + $di}] $cq] [list $ci [expr {$cq + $dq}]]]
     set text [deck_head "axis angle at the IF outputs"]
-    append text \n ".csparam supply = {vdd}"
+    append text \n [canceller refl]
     append text \n "Xlo loip loin loqp loqn 0 lo_source"
     append text \n "Xtx tx 0 transmitter rise=1p"
     append text \n "Xcoupler tx ant refl rfin 0 coupler"
@@ -211,13 +288,11 @@ proc axis_error {codes} {
     foreach node {ifip ifin ifqp ifqn} {
         append text \n "C$node $node 0 0.5p"
     }
-    append text \n [bit_sources]
-    append text \n "Xcanceller refl [bit_nodes i] [bit_nodes q] vdd 0 canceller"
     append text \n ".control" \n "set wr_singlescale" \n "set wr_vecnames" \n "save v(ifip) v(ifin) v(ifqp) v(ifqn)"
     set index 0
     foreach point $sequence {
         append text \n [set_bits {*}$point]
-        append text \n "tran 2p 4n 0 2.5p"
+        append text \n "tran 2p 3n 0 $ceiling"
         append text \n "let vi = v(ifip) - v(ifin)" \n "let vq = v(ifqp) - v(ifqn)"
         append text \n "wrdata axis_$index vi vq" \n "destroy all"
         incr index
@@ -230,7 +305,7 @@ proc axis_error {codes} {
         set times [phasor::column $waves time]
         set pair {}
         foreach name {vi vq} {
-            lassign [slice $times [phasor::column $waves $name] 3e-9 4e-9] - v
+            lassign [slice $times [phasor::column $waves $name] 2.5e-9 3e-9] - v
             lappend pair [expr {[tcl::mathop::+ {*}$v]/[llength $v]}]
         }
         lappend means $pair
@@ -249,87 +324,114 @@ proc axis_error {codes} {
     return [expr {max($error_i, $error_q)}]
 }
 
+# Codes of the phase's table entries near a point, for a local fit
+proc local {codes point} {
+    lassign $point ci cq
+    set near [lmap entry $codes {
+        if {abs([lindex $entry 0] - $ci) > 3 || abs([lindex $entry 1] - $cq) > 3} continue
+        set entry
+    }]
+    if {[llength $near] < 3} {
+        set near $codes
+    }
+    return [lmap codes $near {entry $codes}]
+}
+
 proc main {} {
-    global header netlist work centre phases root
+    global header netlist work centre phases measured stride rounds pass leak antenna cpu targets
     set header [need_env SIGNOFF_HEADER]
     set netlist [need_env SIGNOFF_NETLIST]
     set work [need_env SIGNOFF_DIR]
 
-    # Measure the code lines
+    # Take the targets from the board as simulated
+    set targets [board_targets $phases]
+    foreach phase $phases {
+        set ideal [codes::target $phase $pass $leak $antenna]
+        say [format "phase %3d: target (%.4f, %.4f), %.4f from the ideal board's" $phase {*}[target $phase] \
+            [codes::distance [target $phase] $ideal]]
+    }
+
+    # Measure the two centre lines
     set line_codes {}
-    for {set c 0} {$c <= 124} {incr c 4} {
+    for {set c 0} {$c < 127} {incr c $stride} {
         lappend line_codes $c
     }
     lappend line_codes 127
     set sequence {}
     foreach c $line_codes {
-        lappend sequence [list $c $centre]
+        lappend sequence [list $c $centre] [list $centre $c]
     }
-    foreach c $line_codes {
-        lappend sequence [list $centre $c]
-    }
-    say "code lines, [llength $sequence] codes"
-    set table [code_table lines $sequence]
-    set count [llength $line_codes]
-    set line_i [lmap entry [lrange $table 0 [expr {$count - 1}]] {list [lindex $entry 0] {*}[lrange $entry 2 3]}]
-    set line_q [lmap entry [lrange $table $count end] {list [lindex $entry 1] {*}[lrange $entry 2 3]}]
-    set centre_gamma [lrange [lindex [lsearch -all -inline -index 0 [lsearch -all -inline -index 1 $table $centre] $centre] 0] 2 3]
+    measure_codes lines $sequence
+    set line_i [lmap c $line_codes {list $c {*}[dict get $measured [list $c $centre]]}]
+    set line_q [lmap c $line_codes {list $c {*}[dict get $measured [list $centre $c]]}]
+    set centre_gamma [dict get $measured [list $centre $centre]]
+    say [format "Gamma_in(64,64) = (%.4f, %.4f), so the target farthest from it is at antenna phase %.1f deg" \
+        {*}$centre_gamma [codes::farthest_phase $centre_gamma $pass $leak]]
 
-    # Estimate and refine the codes for each phase
-    set chosen [dict create]
+    # Start each phase from the separable estimate and one code beside it on each axis
+    set point [dict create]
+    set tried [dict create]
+    set next [dict create]
     foreach phase $phases {
-        dict set chosen $phase [codes::estimate $line_i $line_q $centre_gamma [target $phase]]
+        lassign [codes::estimate $line_i $line_q $centre_gamma [target $phase]] ci cq
+        say "phase [format %3d $phase]: codes ($ci, $cq) from the centre lines"
+        dict set point $phase [list $ci $cq]
+        dict set tried $phase {}
+        dict set next $phase [list [list $ci $cq] [list [expr {$ci < 127 ? $ci + 1 : $ci - 1}] $cq] \
+            [list $ci [expr {$cq < 127 ? $cq + 1 : $cq - 1}]]]
     }
 
-    # Measure the neighbourhood of each estimate, keep the nearest code so far, and move the
-    # estimate to where a local linear fit puts the target
-    set best [dict create]
-    for {set round 1} {$round <= 3} {incr round} {
-        set sequence {}
-        foreach phase $phases {
-            lappend sequence {*}[codes::neighbourhood {*}[dict get $chosen $phase]]
-        }
-        set sequence [lsort -unique $sequence]
-        say "refinement round $round, [llength $sequence] codes"
-        set table [code_table refine$round $sequence]
-        set moved 0
-        foreach phase $phases {
-            set local {}
-            foreach codes [codes::neighbourhood {*}[dict get $chosen $phase]] {
-                lappend local [lsearch -inline -index 0 [lsearch -all -inline -index 1 $table [lindex $codes 1]] [lindex $codes 0]]
-            }
-            set nearest [codes::nearest $local [target $phase]]
-            if {![dict exists $best $phase] || [codes::distance [lrange $nearest 2 3] [target $phase]] <
-                [codes::distance [lrange [dict get $best $phase] 2 3] [target $phase]]} {
-                dict set best $phase $nearest
-            }
-            set next [codes::newton $local [target $phase]]
-            if {$next ne [dict get $chosen $phase]} {
-                set moved 1
-            }
-            dict set chosen $phase $next
-            say [format "phase %3d: nearest %s at %.4f, next %s" $phase [lrange $nearest 0 1] \
-                [codes::distance [lrange $nearest 2 3] [target $phase]] $next]
-        }
-        if {!$moved} {
+    # Measure, fit locally, and move to the cell of codes around the fitted point, until every
+    # phase's cell has been measured
+    for {set round 1} {$round <= $rounds} {incr round} {
+        set sequence [concat {*}[dict values $next]]
+        if {[llength $sequence] == 0} {
             break
         }
-    }
-    foreach phase $phases {
-        dict set chosen $phase [lrange [dict get $best $phase] 0 1]
+        measure_codes refine$round $sequence
+        foreach phase $phases {
+            dict set tried $phase [lsort -unique [concat [dict get $tried $phase] [dict get $next $phase]]]
+            set fitted [codes::solve [local [dict get $tried $phase] [dict get $point $phase]] [target $phase]]
+            dict set point $phase $fitted
+            set cell [codes::cell {*}$fitted]
+            dict set next $phase [lmap codes $cell {
+                if {[dict exists $measured $codes]} continue
+                set codes
+            }]
+            say [format "phase %3d, round %d: fitted codes (%.2f, %.2f), %d of its cell still to measure" \
+                $phase $round {*}$fitted [llength [dict get $next $phase]]]
+        }
     }
 
-    # Transistor transients with and without cancellation
+    # Choose the nearest measured code for each phase
+    set table [lmap codes [dict keys $measured] {entry $codes}]
+    set chosen [dict create]
+    foreach phase $phases {
+        set nearest [codes::nearest $table [target $phase]]
+        dict set chosen $phase $nearest
+        say [format "phase %3d: codes %s, %.4f from the target" $phase [lrange $nearest 0 1] \
+            [codes::distance [lrange $nearest 2 3] [target $phase]]]
+    }
+    say "[dict size $measured] codes measured"
+
+    # Transistor transients with and without cancellation, and the canceller's reflection there
     set worst Inf
+    set table_error 0.0
     foreach phase $phases {
-        set db [leakage $phase [dict get $chosen $phase]]
-        say [format "phase %3d: %.2f dB below uncancelled" $phase $db]
+        set nearest [dict get $chosen $phase]
+        lassign [leakage $phase [lrange $nearest 0 1]] db gamma
+        set difference [codes::distance $gamma [lrange $nearest 2 3]]
+        say [format "phase %3d: %.2f dB below uncancelled, Gamma_in (%.4f, %.4f) in the circuit against (%.4f, %.4f) in the table, %.4f apart" \
+            $phase $db {*}$gamma {*}[lrange $nearest 2 3] $difference]
         set worst [expr {min($worst, $db)}]
+        set table_error [expr {max($table_error, $difference)}]
     }
 
-    set axis [axis_error [dict get $chosen 0]]
+    set axis [axis_error [lrange [dict get $chosen 0] 0 1]]
+    say [format "%.1f CPU s in ngspice" $cpu]
     puts [format "worst_db = %.3f" $worst]
     puts [format "axis_error_deg = %.2f" $axis]
+    puts [format "table_error = %.5f" $table_error]
 }
 
 if {[catch main message]} {
