@@ -30,26 +30,26 @@ C {sg13g2_pr/rppd.sym} 960 0 0 0 {name=R2 w=1e-6 l=19.211e-6 model=rppd body=VSS
 C {devices/lab_pin.sym} 960 -30 0 0 {name=l7 lab=VRF}
 C {devices/lab_pin.sym} 960 30 0 0 {name=l8 lab=BN}
 T {base feed} 1000 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 1280 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 1280 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 1300 -30 0 0 {name=l9 lab=CP}
 C {devices/lab_pin.sym} 1260 0 0 0 {name=l10 lab=BP}
 C {devices/lab_pin.sym} 1300 30 0 0 {name=l11 lab=EP}
 C {devices/lab_pin.sym} 1300 0 0 0 {name=l12 lab=VSS}
-T {RF pair} 1320 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 1600 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=2}
+T {RF pair, one finger for a short transit} 1320 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 1600 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l13 lab=CN}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l14 lab=BN}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l15 lab=EN}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l16 lab=VSS}
-T {RF pair} 1640 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 240 0 0 {name=R3 w=5e-6 l=3.716e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RF pair, one finger for a short transit} 1640 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 0 240 0 0 {name=R3 w=5e-6 l=3.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 210 0 0 {name=l17 lab=EP}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l18 lab=TAIL}
-T {degeneration for P1dB} 40 280 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 320 240 0 0 {name=R4 w=5e-6 l=3.716e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {degeneration for P1dB, less for the one-finger emitter resistance} 40 280 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 320 240 0 0 {name=R4 w=5e-6 l=3.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 320 210 0 0 {name=l19 lab=EN}
 C {devices/lab_pin.sym} 320 270 0 0 {name=l20 lab=TAIL}
-T {degeneration for P1dB} 360 280 0 0 0.15 0.15 {}
+T {degeneration for P1dB, less for the one-finger emitter resistance} 360 280 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 640 240 0 0 {name=R5 w=5e-6 l=2.484e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 640 210 0 0 {name=l21 lab=TAIL}
 C {devices/lab_pin.sym} 640 270 0 0 {name=l22 lab=VSS}
@@ -72,25 +72,25 @@ C {devices/lab_pin.sym} 0 510 0 0 {name=l30 lab=EB}
 T {fold coupling} 40 520 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 320 480 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 340 450 0 0 {name=l31 lab=OUTP}
-C {devices/lab_pin.sym} 300 480 0 0 {name=l32 lab=LOBP}
+C {devices/lab_pin.sym} 300 480 0 0 {name=l32 lab=LOQP}
 C {devices/lab_pin.sym} 340 510 0 0 {name=l33 lab=EA}
 C {devices/lab_pin.sym} 340 480 0 0 {name=l34 lab=VSS}
 T {switch} 360 520 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 640 480 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 660 450 0 0 {name=l35 lab=OUTN}
-C {devices/lab_pin.sym} 620 480 0 0 {name=l36 lab=LOBN}
+C {devices/lab_pin.sym} 620 480 0 0 {name=l36 lab=LOQN}
 C {devices/lab_pin.sym} 660 510 0 0 {name=l37 lab=EA}
 C {devices/lab_pin.sym} 660 480 0 0 {name=l38 lab=VSS}
 T {switch} 680 520 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 960 480 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 980 450 0 0 {name=l39 lab=OUTN}
-C {devices/lab_pin.sym} 940 480 0 0 {name=l40 lab=LOBP}
+C {devices/lab_pin.sym} 940 480 0 0 {name=l40 lab=LOQP}
 C {devices/lab_pin.sym} 980 510 0 0 {name=l41 lab=EB}
 C {devices/lab_pin.sym} 980 480 0 0 {name=l42 lab=VSS}
 T {switch} 1000 520 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 1280 480 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 1300 450 0 0 {name=l43 lab=OUTP}
-C {devices/lab_pin.sym} 1260 480 0 0 {name=l44 lab=LOBN}
+C {devices/lab_pin.sym} 1260 480 0 0 {name=l44 lab=LOQN}
 C {devices/lab_pin.sym} 1300 510 0 0 {name=l45 lab=EB}
 C {devices/lab_pin.sym} 1300 480 0 0 {name=l46 lab=VSS}
 T {switch} 1320 520 0 0 0.15 0.15 {}
@@ -164,3 +164,19 @@ C {devices/capa.sym} 960 1200 0 0 {name=Cw4 value=4f m=1}
 C {devices/lab_pin.sym} 960 1170 0 0 {name=l81 lab=EB}
 C {devices/lab_pin.sym} 960 1230 0 0 {name=l82 lab=VSS}
 T {wire load} 1000 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1280 1200 0 0 {name=R16 w=1e-6 l=2.26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1280 1170 0 0 {name=l83 lab=LOBP}
+C {devices/lab_pin.sym} 1280 1230 0 0 {name=l84 lab=LOQP}
+T {LO lag tracks the RF path's} 1320 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1600 1200 0 0 {name=R17 w=1e-6 l=2.26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1600 1170 0 0 {name=l85 lab=LOBN}
+C {devices/lab_pin.sym} 1600 1230 0 0 {name=l86 lab=LOQN}
+T {LO lag tracks the RF path's} 1640 1240 0 0 0.15 0.15 {}
+C {devices/capa.sym} 0 1440 0 0 {name=Cw5 value=2f m=1}
+C {devices/lab_pin.sym} 0 1410 0 0 {name=l87 lab=LOQP}
+C {devices/lab_pin.sym} 0 1470 0 0 {name=l88 lab=VSS}
+T {wire load} 40 1480 0 0 0.15 0.15 {}
+C {devices/capa.sym} 320 1440 0 0 {name=Cw6 value=2f m=1}
+C {devices/lab_pin.sym} 320 1410 0 0 {name=l89 lab=LOQN}
+C {devices/lab_pin.sym} 320 1470 0 0 {name=l90 lab=VSS}
+T {wire load} 360 1480 0 0 0.15 0.15 {}

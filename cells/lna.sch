@@ -22,7 +22,7 @@ C {sg13g2_pr/cap_cmim.sym} 640 0 0 0 {name=C1 model=cap_cmim w=20.00e-6 l=20.00e
 C {devices/lab_pin.sym} 640 -30 0 0 {name=l5 lab=RFIN}
 C {devices/lab_pin.sym} 640 30 0 0 {name=l6 lab=IN}
 T {input block} 680 40 0 0 0.15 0.15 {}
-C {ind_q15.sym} 960 0 0 0 {name=L1 l=405p}
+C {ind_q15.sym} 960 0 0 0 {name=L1 l=415p}
 C {devices/lab_pin.sym} 960 -30 0 0 {name=l7 lab=IN}
 C {devices/lab_pin.sym} 960 30 0 0 {name=l8 lab=B1}
 T {base match} 1000 40 0 0 0.15 0.15 {}
@@ -72,13 +72,13 @@ C {ind_q15.sym} 320 480 0 0 {name=L5 l=2000p}
 C {devices/lab_pin.sym} 320 450 0 0 {name=l33 lab=E4}
 C {devices/lab_pin.sym} 320 510 0 0 {name=l34 lab=VSS}
 T {degeneration without drop} 360 520 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 640 480 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 640 480 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=2}
 C {devices/lab_pin.sym} 660 450 0 0 {name=l35 lab=OUT}
 C {devices/lab_pin.sym} 620 480 0 0 {name=l36 lab=CAS}
 C {devices/lab_pin.sym} 660 510 0 0 {name=l37 lab=X3}
 C {devices/lab_pin.sym} 660 480 0 0 {name=l38 lab=VSS}
-T {cascode} 680 520 0 0 0.15 0.15 {}
-C {ind_q15.sym} 960 480 0 0 {name=L4 l=1150p}
+T {cascode, small for less output capacitance} 680 520 0 0 0.15 0.15 {}
+C {ind_q15.sym} 960 480 0 0 {name=L4 l=1400p}
 C {devices/lab_pin.sym} 960 450 0 0 {name=l39 lab=VCC}
 C {devices/lab_pin.sym} 960 510 0 0 {name=l40 lab=OUT}
 T {resonates mixer inputs} 1000 520 0 0 0.15 0.15 {}
@@ -116,10 +116,10 @@ C {sg13g2_pr/cap_cmim.sym} 1600 720 0 0 {name=C4 model=cap_cmim w=36.51e-6 l=36.
 C {devices/lab_pin.sym} 1600 690 0 0 {name=l57 lab=IB}
 C {devices/lab_pin.sym} 1600 750 0 0 {name=l58 lab=VSS}
 T {bias bypass} 1640 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 960 0 0 {name=R8 w=1e-6 l=34.688e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 960 0 0 {name=R8 w=1e-6 l=12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 930 0 0 {name=l59 lab=VCC}
 C {devices/lab_pin.sym} 0 990 0 0 {name=l60 lab=CAS}
-T {cascode divider} 40 1000 0 0 0.15 0.15 {}
+T {cascode base at 1.58 V keeps Q1 and Q3 out of saturation} 40 1000 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 320 960 0 0 {name=R9 w=1e-6 l=104.334e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 320 930 0 0 {name=l61 lab=CAS}
 C {devices/lab_pin.sym} 320 990 0 0 {name=l62 lab=VSS}
