@@ -4,7 +4,7 @@ XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all setup netlist test test-tcl signoff clean
+.PHONY: all setup netlist test test-tcl signoff crossed clean
 all: setup netlist cosim
 
 # Install what Debian packages, and check the tools that it doesn't
@@ -39,6 +39,11 @@ test-tcl:
 signoff: all
 	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
 	signoff run signoff/sutleakcal.toml
+
+# Shortest bench of each block at the crossed corners, outside CI
+crossed: all
+	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
+	signoff run crossed/crossed.toml
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 calibration of the whole circuit with its engine
-.param antenna_phase=40
+.param antenna_phase=194
 
 .include "$ROOT/spice/receiver.spice"
 .include "$ROOT/spice/canceller.spice"
@@ -12,10 +12,12 @@ calibration of the whole circuit with its engine
 
 .param release=5n
 
-* Trapezoidal steps with KLU at a 3.33 ps ceiling, slightly damped (xmu of 0.49), because pure
-* trapezoidal steps collapsed in the LNA under the full leakage at fast_hot, and at 2.5 ps at an I code
-* change 122.8 ns into the run at tt and slow_cold. Gear at 1.25 ps costs twice the CPU.
-.option method=trap klu xmu=0.49
+* Trapezoidal steps with KLU at a 3.33 ps ceiling, damped (xmu of 0.40), because pure trapezoidal
+* steps collapsed in the LNA's cascode under the full leakage at fast_hot (at 0.25 ns with an xmu
+* of 0.45), and at 2.5 ps at an I code change 122.8 ns into the run at tt and slow_cold. Gear at
+* 1.25 ps costs twice the CPU. A reltol of 2e-3 holds every step at the ceiling with no rejected
+* steps, which saves a sixth of the CPU.
+.option method=trap klu xmu=0.40 reltol=2e-3
 
 * supplies
 Vcc vcc 0 {vcc}

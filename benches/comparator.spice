@@ -24,14 +24,16 @@ Xcomparator_q inp inn clkq qq qqb vdd 0 strongarm
 
 .control
 save v(clki) v(clkq) v(qi) v(qq)
-tran 2p 50n 0 10p
+tran 2p 55n 0 10p
 let half = supply/2
 
-* Delay from each evaluating edge to the output it sets
-meas tran i_rise trig v(clki) val=half rise=2 targ v(qi) val=half rise=1 td=17.5n
-meas tran i_fall trig v(clki) val=half rise=3 targ v(qi) val=half fall=1 td=27.5n
-meas tran q_rise trig v(clkq) val=half rise=2 targ v(qq) val=half rise=1 td=12.5n
-meas tran q_fall trig v(clkq) val=half rise=3 targ v(qq) val=half fall=1 td=22.5n
+* Delay from each evaluating edge to the output it sets. The first decision of each comparator
+* is left out, because it starts from the metastable latch of the operating point, which at
+* slow_hot stays set for that cycle.
+meas tran i_rise trig v(clki) val=half rise=4 targ v(qi) val=half rise=1 td=37.5n
+meas tran i_fall trig v(clki) val=half rise=5 targ v(qi) val=half fall=1 td=47.5n
+meas tran q_rise trig v(clkq) val=half rise=4 targ v(qq) val=half rise=1 td=32.5n
+meas tran q_fall trig v(clkq) val=half rise=5 targ v(qq) val=half fall=1 td=42.5n
 let worst = max(max(i_rise, i_fall), max(q_rise, q_fall))*1e9
 echo "decision_ns = $&worst"
 .endc

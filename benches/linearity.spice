@@ -44,6 +44,9 @@ Rq6 eq6 dq6 2k
 
 Xcanceller refl di0 di1 di2 di3 di4 di5 di6 dq0 dq1 dq2 dq3 dq4 dq5 dq6 vdd 0 canceller
 
+* Start the bias loops near their solution, which spares gmin stepping at every code
+.nodeset v(xcanceller.vbp)=0.68 v(xcanceller.vs)=0.11 v(xcanceller.vsu)=0.3
+
 .control
 set wr_singlescale
 set wr_vecnames

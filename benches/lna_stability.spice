@@ -1,4 +1,4 @@
-LNA stability factor from 1 to 100 GHz
+LNA stability factor from 1 to 100 GHz and input match
 
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}
@@ -43,5 +43,10 @@ let mu_in = (1 - mag(S_1_1)^2) / (mag(S_2_2 - delta * conj11) + loop)
 let mu_out = (1 - mag(S_2_2)^2) / (mag(S_1_1 - delta * conj22) + loop)
 let mu_min = min(vecmin(mu_in), vecmin(mu_out))
 echo "mu_min = $&mu_min"
+
+* input match at the carrier
+sp lin 3 24e9 24.25e9
+let s11_db = db(S_1_1[1])
+echo "s11_db = $&s11_db"
 .endc
 .end

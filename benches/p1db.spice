@@ -37,8 +37,9 @@ Xgateqn 0 ifqn 0 0 sg13_lv_nmos w=16u l=1u ng=4 m=1
 
 * Trapezoidal steps, because gear damps the carrier and reads 2.6 deg less AM-to-PM at -11 dBm
 * than a run with a 0.4 ps step ceiling. KLU is left out, because the HBTs' self-heating gives
-* NaN under it and the operating point fails at slow_cold.
-.option method=trap reltol=2e-4
+* NaN under it and the operating point fails at slow_cold. The truncation error is held at
+* trtol=4, because at the default the step collapsed in the LNA's input npn at -11 dBm at fast_hot.
+.option method=trap reltol=2e-4 trtol=4
 .control
 set wr_singlescale
 set wr_vecnames

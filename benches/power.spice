@@ -7,7 +7,8 @@ supply power of the whole circuit
 .include "$ROOT/benches/models/antenna.spice"
 .include "$ROOT/benches/models/lo.spice"
 .include "$ROOT/benches/models/clock.spice"
-.option method=gear reltol=3e-3
+* Trapezoidal steps as in the calibration bench, at a third of its CPU under gear
+.option method=trap klu xmu=0.40 reltol=3e-3
 
 * supplies
 Vcc vcc 0 {vcc}
@@ -33,8 +34,11 @@ Cifqp ifqp 0 0.5p
 Cifqn ifqn 0 0.5p
 
 .control
+* Restore the truncation tolerance that XSPICE cuts in a deck with A devices
+set xtrtol=7
+
 save i(vcc) i(vdd)
-tran 2p 25n 0 1.25p
+tran 2p 25n 0 3.33p
 meas tran icc avg i(vcc) from=5n to=25n
 meas tran idd avg i(vdd) from=5n to=25n
 let total = -1000*(icc*@vcc[dc] + idd*@vdd[dc])

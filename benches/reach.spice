@@ -2,7 +2,7 @@ reflector reach and code steps
 
 .include "$ROOT/spice/canceller.spice"
 * Use trapezoidal steps, because gear at a few ps damps the 24 GHz wave and biases the fit
-.option method=trap reltol=1e-3
+.option method=trap reltol=3e-3
 
 Vdd vdd 0 {vdd}
 .csparam supply = {vdd}
@@ -44,41 +44,50 @@ Rq6 eq6 dq6 2k
 
 Xcanceller refl di0 di1 di2 di3 di4 di5 di6 dq0 dq1 dq2 dq3 dq4 dq5 dq6 vdd 0 canceller
 
+* Start the bias loops near their solution, which spares gmin stepping at every code
+.nodeset v(xcanceller.vbp)=0.68 v(xcanceller.vs)=0.11 v(xcanceller.vsu)=0.3
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(refl) i(vsense)
 let high = supply
-let last = 763
 let oldi = vector(7)*0
 let oldq = vector(7)*0
-let n = 0
 
-* Walk the edges of the code square every 8th code, then every code of the I and Q lines through the centre
+* Walk the edges every 16th code, then every code of the lines through the centre
+let n = 0
+let last = 287
 while n <= last
-  if n < 128
-    let ci = n
+  if n < 8
+    let ci = 16*n
     let cq = 0
+    let kind = 0
   end
-  if n >= 128 & n < 255
+  if n >= 8 & n < 16
     let ci = 127
-    let cq = n - 127
+    let cq = 16*(n - 8)
+    let kind = 0
   end
-  if n >= 255 & n < 382
-    let ci = 381 - n
+  if n >= 16 & n < 24
+    let ci = 127 - 16*(n - 16)
     let cq = 127
+    let kind = 0
   end
-  if n >= 382 & n < 508
+  if n >= 24 & n < 32
     let ci = 0
-    let cq = 508 - n
+    let cq = 127 - 16*(n - 24)
+    let kind = 0
   end
-  if n >= 508 & n < 636
-    let ci = n - 508
+  if n >= 32 & n < 160
+    let ci = n - 32
     let cq = 64
+    let kind = 1
   end
-  if n >= 636
+  if n >= 160 & n < 288
     let ci = 64
-    let cq = n - 636
+    let cq = n - 160
+    let kind = 2
   end
 
 * Set the bits that change
@@ -95,33 +104,14 @@ while n <= last
     end
   end
 
-* Start from the operating point. The gate networks then shift with the rectified carrier, and
-* 0.6 ns leaves about 0.004 of that drift, which neighbouring codes share.
-  tran 2p 0.6n 0 2p
+* Start from the operating point and fit the last 3 periods; a 2.5 ps step is coarse for 24 GHz,
+* but neighbouring codes share its error, and the whole walk must stay within 2 CPU minutes
+  tran 2.5p 0.225n 0 2.5p
   wrdata reach_$&n v(refl) i(vsense)
-  echo "$&n $&ci $&cq" >> reach_codes.txt
+  echo "$&n $&ci $&cq $&kind" >> reach_codes.txt
   destroy all
   setplot const
-
-* Step along the edge, landing on every corner
-  if n < 508
-    let next = n + 8
-    if n < 127 & next > 127
-      let next = 127
-    end
-    if n < 254 & next > 254
-      let next = 254
-    end
-    if n < 381 & next > 381
-      let next = 381
-    end
-    if next > 508
-      let next = 508
-    end
-    let n = next
-  else
-    let n = n + 1
-  end
+  let n = n + 1
 end
 .endc
 

@@ -141,3 +141,130 @@ holding, and during the first 8 tracking cycles a move of the other axis release
 
 The reviewer also noted that one code step is about 17.7 mV at the comparator, not 10 mV, from
 0.006 × 0.468 × 316 mV × 26 dB of gain. It changes no decision.
+
+Review after the first circuit
+------------------------------
+
+The first circuit was run at the three corners on a clean clone, and its reach bench once more at
+two crossed corners. R15 to R20 come from those runs. The changes to the plan that followed (a
+third reflector map, the hybrid chosen by its phase, continuous tracking with a HOLD input, and
+new bench rules) were then reviewed by a reviewer who read only the specification and the changed
+plan, and who worked the cases by hand and in a sign-only model of the engine. R21 to R27 are that
+reviewer's findings. R23 replaces the hold rule of R1 and R11, and R24 replaces the quantization
+line of R6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R15
+     - The calibration bench ran at an antenna phase of 225°, where the target lies at codes
+       (63,68), next to the start at (64,64), so the search hardly moved.
+     - high
+     - Run at the phase that the model finds slowest, and until the model exists at the phase
+       whose target lies farthest from Γin(64,64) at tt. Print how far each axis travelled.
+     - The calibration bench runs at an antenna phase of 194°, where the target lies farthest from
+       Γin(64,64) = (-0.104, -0.031) at tt, and prints how far each axis travelled: at tt the I code moved +52 over a path of 118
+       codes and the Q code +23 over 153 (calibration bench).
+   * - R16
+     - ngspice draws mismatch in the order in which instances expand, so the residual bench's code
+       table (canceller alone) and its leakage runs (receiver first) gave the canceller different
+       draws. Code (32,49) of sample 2 reflected (-0.2354, -0.0050) alone and (-0.2358, -0.0238)
+       behind the receiver, which was the whole of the 19.6 dB.
+     - high
+     - Every deck of one sample instantiates the same mismatched devices in the same order.
+     - The residual bench puts the canceller first in every deck. Code (32,49) of sample 2 then
+       agreed within 0.0009, and over seven of the eight samples of the third map the table
+       and the circuit agree within 0.0003 (table_error, residual bench).
+   * - R17
+     - The passive gate map is nearly linear in conductance and moves with the threshold: 0.0176 a
+       code at tt and 0.0212 at mos_ss with cap_bcs at -10 °C, \|Γin(64,64)\| of 0.096 at
+       slow_cold, a reach of 0.262 there, and 1.6 dB of change at 0 dBm at fast_hot.
+     - high
+     - A third map, with graded segments whose turn-on points track the threshold.
+     - Third map built: ballasted and DC-coupled segments off at code 0. Reach and linearity
+       benches at three corners. Linearity met (0.12 dB and 1.1° at most); reflector_step stays
+       unmet at 0.0090 after three recorded attempts, in the pending list.
+   * - R18
+     - The two-inductor lumped hybrid turns its through path by about 8° a pass when every MIM
+       capacitor is 10 % high, so the axes turn by about 16° after two passes, and by 51° in all at
+       slow_cold.
+     - high
+     - Choose the hybrid by its two-pass phase over the MIM corners as well as by its reach.
+     - Coupled-inductor hybrid. The reflector's axes turn by -9.0°/+8.4° (I) and -11.6°/+11.8°
+       (Q) at slow_cold and fast_hot against tt, inside ±12°, and the axis_error row reads 5.2°,
+       19.5° and 20.0° at tt, slow_cold and fast_hot (residual bench).
+   * - R19
+     - AM-to-PM was measured at -18 dBm, while RFIN reaches about -11 dBm during the search.
+     - medium
+     - Measure up to -11 dBm, and let the model use the measured curve.
+     - The p1db bench steps to -11 dBm, prints am_pm_max_deg (10.2°, 10.0° and 14.8°) and writes
+       the curve (tests/p1db.test). The model that uses it is not built yet.
+   * - R20
+     - The calibration bench took 43 CPU minutes a corner, and the whole CI 295.
+     - medium
+     - At most 20 CPU minutes a corner, the residual bench at most 5 a run, the whole CI under 180.
+     - CPU time of each bench and of the whole CI in the datasheet. Calibration takes 22.8 CPU
+       minutes a run and the residual bench 5.8, both over their budgets and in the pending
+       list, and the sign-off run about 160 CPU minutes in all.
+   * - R21
+     - A geometric conductance map that is symmetric about the code centre puts Γin(64,64) near
+       0.004, where the centre-code linearity row allows only 0.0002 of change. Moving that centre
+       to 0.1 needs a conductance ratio of at least 265 and steps of 0.009 or more.
+     - high
+     - A law uniform in Γin, g = (1 - x)/(1 + x) with x linear in code, and (64,64) at about 0.1 on
+       the diagonal.
+     - The centre_gamma row: 0.108, 0.135 and 0.090 at tt, slow_cold and fast_hot, missed at
+       fast_hot and in the pending list.
+   * - R22
+     - The axis-angle sum did not close. The lna was allowed ±10° against ±8° in the sum, its input
+       match of -10 dB moves the loop phase by ±4.4° with the antenna phase, the 45° line turns the
+       Q axis by 4.7° over the MIM corners, and the board condition named only the LO.
+     - medium
+     - The lna within ±8° with S11 at -15 dB or better, the 45° line counted in the reflector's
+       ±12°, and the board condition stated on the whole loop phase.
+     - S11 is a row of the lna_stability bench (lna_input_match, at most -15 dB at -10 and 85 °C):
+       -27.6 dB at worst at tt, -15.3 dB at slow_cold and -15.5 dB at fast_hot. The LNA turns by
+       -6.2° and +3.9°. The board condition on the loop phase is not written yet.
+   * - R23
+     - A held axis follows drift in one direction only. Held at 71 after a step from 70, with the
+       target moving to 60, its decision stays down and it never moves. With the re-test first
+       proposed, at +30° and target (70.3, 50.6) LOCKED rose at cycle 14, fell at 32 and toggled
+       every 11 cycles after, 2.2 codes off.
+     - high
+     - No per-axis holds. Both axes track by sign-sign steps, and LOCKED comes from a window (both
+       codes within a few codes over a few cycles).
+     - not built yet (the engine)
+   * - R24
+     - The quantization budget assumed one code per axis, but the two sign loops circle their
+       target by 2.0 codes at 30° and 2.4 at 40°, which leaves 24.2 dB at the weakest phase before
+       offsets.
+     - high
+     - Freeze the codes at the rounded mean of each axis's last 8 codes (within 1.6 codes), and
+       budget 0.0093 for quantization and 0.0036 for offsets.
+     - not built yet (the engine and the model)
+   * - R25
+     - Nothing stops the engine during a chirp, so a decision near zero steps a code and puts
+       about 18 mV on IFI or IFQ in the record.
+     - high
+     - A synchronised HOLD input that freezes the codes, the engine's state and LOCKED.
+     - not built yet (the engine)
+   * - R26
+     - The loop phase that the sign loops rely on was not given to the user. 2 mm of LO line is
+       about 90°, and 4 mm inverts both loops.
+     - medium
+     - The loop phase, the I/Q order and a tolerance of ±10° as application conditions, with the
+       search proved in the model at 40°.
+     - not built yet (the model and the datasheet's condition)
+   * - R27
+     - A 34-cycle bench cannot show that the codes hold if LOCKED may fall after it rises: a lock
+       at cycle 27 would be undone at 36.
+     - medium
+     - LOCKED from a window by cycle 28, HOLD raised at cycle 30, and a bench that fails if LOCKED
+       falls between its first rise and HOLD.
+     - not built yet (the engine and HOLD)

@@ -21,6 +21,29 @@ LNA stability below the band
    The input was purely reactive below the band and μ fell to 1.07 at 1 GHz. A shunt of 3 nH and
    15 Ω at RFIN brought it above 1.17 at every corner, for about 0.1 dB of noise figure.
 
+LNA phase at the crossed corners
+   The LNA turned by -15.8° at mos_ss with wcs passives at 85 °C and its S11 was -13.8 dB at
+   mos_ff with bcs passives at -10 °C. Lower-Q tanks tuned above the band and an input match
+   centred between the slow and fast corners gave -12.9° and -15.4 dB. The HBT corner alone
+   still moves the LNA by -9.1° and +8.4°, which no value change removed, so the LNA stays
+   outside its ±8° at the four crossings while the receiver turns by 13.8° at most.
+
+Noise figure with a lower-Q first tank
+   With R1 at 0.9 µm the noise figure at slow_cold and 85 °C was 5.59 dB, because the lower
+   first-stage gain let the second stage's noise in. R1 at 2.0 µm gives 4.52 dB.
+
+LNA current through the degeneration inductor
+   Cutting L5 to 0.3 to 1 nH raised the LNA's current, because the inductor model's series
+   resistance is part of the second stage's DC emitter resistance. R2 at 3.15 µm restores it.
+
+Compression with a lower second-stage load
+   R3 at 0.92 µm put the input 1 dB point at -20.99 dBm at tt, from the second stage's current
+   swing. R3 at 1.8 µm gives -20.53 dBm.
+
+Time step in the p1db bench at -11 dBm
+   At fast_hot the step collapsed in the LNA's input device 3.96 ns into the -11 dBm step, after
+   the -15 dBm step. A truncation tolerance of 4 passes it, at 37 % more CPU.
+
 Bias mirror out of saturation
    High-voltage pMOS mirrors at W/L = 1 pulled their gate to 0.06 V and saturated the npn below.
    They are now W/L = 10/1.
@@ -47,9 +70,59 @@ Gilbert stack at 1.71 V and -10 °C
 
 bbamp output swing
    With its input common mode at 1.2 V or more and its output at 1.0 V or less, the pair's
-   collector sits 0.37 V below its base and saturates on negative peaks, so the output 1 dB point
-   is 0.6 V against 0.8 V. Not fixed. A follower shifts the level the wrong way and a pull-up
-   divider costs about 1 mA, so it needs a change of the stage.
+   collector sat 0.37 V below its base and saturated on negative peaks, so the output 1 dB point
+   was 0.6 V against 0.8 V. No collector output can swing ±0.4 V around 0.75 to 1.0 V from bases
+   at 1.2 to 1.5 V, an npn follower would need about 2.0 V of VCC, and a resistor load fast enough
+   for 350 MHz into 0.7 pF needs about 0.62 mA a side. The pair's collectors now sit near 1.15 V
+   and fold through wide pMOS into shunt-feedback npn stages. The output 1 dB point is 1.17 V at
+   tt and 0.96 V at slow_cold, and the -3 dB point 674 MHz at tt.
+
+bbamp polarity, peaking and offset
+   The first folded stage inverted the IF step, so its outputs were swapped. It peaked by 1.4 dB,
+   which 20 fF across each feedback resistor removed. Its mirrors dropped only 0.1 V across their
+   emitter resistors and gave 36 mV of output offset (σ over 12 fixed-seed samples). A 0.2 V drop
+   on wider resistors brought it to 16.4 mV. What is left comes from the kit's HBT mismatch, one
+   area factor a device with σ of 10 %, which gives about 2.6 mV of ΔVBE between two devices of
+   any size.
+
+Receiver gain and gilbert common mode after the new bbamp
+   The new bbamp raised the receiver's gain to 29 dB. More degeneration in the bbamp (4.1 kΩ) and
+   7 % less gilbert load brought it to 27.3 dB, and the same load change lifted the gilbert's
+   output common mode at slow_cold with the LO running from 1.194 V to 1.228 V.
+
+LNA input match at fast_hot
+   S11 was -15.5 dB at fast_hot against the -15 dB that the axis-angle budget counts on. The base
+   inductor was cut from 420 to 405 pH and the emitter inductor from 100 to 90 pH, and the mirror
+   resistor retuned for 5.9 mA at tt. S11 is now -33.7, -18.7 and -17.8 dB at tt, slow_cold and
+   fast_hot.
+
+LNA phase with the HBT corner
+   With hbt wcs alone the LNA turned by -15° at tt, and the receiver's axis moved +20° at slow_cold
+   and -14.6° at fast_hot. The base-collector capacitance of every device caused about half of it,
+   and the output node's capacitance from the output cascode and the mixers' two-finger RF pairs
+   much of the rest. A one-finger mixer pair, a two-finger output cascode and 1.4 nH at the
+   output brought the LNA to -8.3° and +5.9°, still 0.3° over its ±8° at slow_cold. Smaller input
+   capacitors, other emitter and base inductors and a six-finger input device all left it at -7.7
+   to -8.6° once S11 was held at -15 dB.
+
+Gilbert phase with the corner
+   The quad's emitter capacitance against 1/gm and the RF pair's delay turned the gilbert by +8.1°
+   at slow_cold and -5.9° at fast_hot against ±5°. About 650 Ω of rppd between the LO bias node and
+   the quad's bases now lags the LO as the RF path lags, which leaves 0.0° and +1.3°. An ideal
+   500 Ω did less well (+3.3° and -1.8°), because the rppd's own corner helps. The one-finger RF
+   pair cost 0.9 dB of conversion gain, which shorter degeneration resistors gave back.
+
+LNA cascode headroom
+   With the cascode bases at 1.29 V the LNA's lower devices ran at 0.4 V of VCE, and at slow_cold
+   their base-collector junctions were forward biased by 0.5 V, 0.68 V on peaks. The cascode bases
+   now sit at 1.58 V. S11 at fast_hot then fell to -15.7 dB, and a base inductor of 415 pH brought
+   it to -16.0 dB.
+
+AM-to-PM under gear
+   The p1db bench under gear read 2.6° less AM-to-PM at -11 dBm than a run at a 0.4 ps step, and
+   the first circuit's figures were gear figures (its own design reads 9.3° at slow_cold under
+   trapezoidal steps). The bench now runs trapezoidal steps at a reltol of 2e-4, without KLU,
+   because the slow_cold operating point failed under KLU.
 
 Reflector and DACs
 ------------------
@@ -89,6 +162,84 @@ Reach bench too long
    764 codes at 0.75 s each took 4 min 49 s. The edges are now walked every 8th code, each code
    from its operating point with a 0.25 ns record.
 
+Rail-tracked R-2R ladder
+   A first version of the third map moved the DAC ladder's ground with the threshold. The ladder's
+   rail current changes by up to 0.45 mA per volt of span with the code, so that rail needed under
+   10 Ω at nanosecond speed. The tracking moved to the terminations' source rail VS, which carries
+   no DC current.
+
+Offset current over the corners
+   A pMOS diode set the gate offset current from VDD - Vsg, which moved ±27 % over the corners.
+   An OTA now holds 7/12 of VDD across an rppd for it.
+
+Reach bench under gmin stepping
+   The operating point of every code stepped gmin, 0.27 s a code and up to 159 s a corner.
+   Nodesets on the bias rails cut it to 0.07 s a code. A looser reltol of 6e-3 showed a false
+   step of 0.0071 at fast_hot, so the bench keeps 3e-3.
+
+Third map, first cut: linearity
+   Three nMOS segments a termination, with the lowest one driven through 15 kΩ from the DAC,
+   reached 0.298, 0.299 and 0.282 (tt, slow_cold, fast_hot) with 0.0066 a code, but moved
+   |Γin| by 0.96, 2.83 and 0.87 dB and 4.0°, 6.9° and 2.7° from -20 to 0 dBm. At code (0,0) the
+   lowest segment sat near threshold, where a ±0.37 V swing raised its conductance by about 20 %,
+   and at (64,64) the next segment sat near threshold while the lowest one compressed (3 % at
+   0.11 V and 6 % at 0.17 V at L = 0.13 µm). Every channel is now off at code 0 with margin, and
+   at (64,64) off or behind a series rppd that takes most of the swing.
+
+Resistive gate dividers
+   Dividers of about 10 kΩ Thevenin from the DAC output to each gate loaded the DAC's 2 kΩ output
+   to about 55 % of its span, and the AC reach fell to 0.176. Ballasted segments now take a
+   level shift from a 10 µA pMOS unit into an rppd (slope one), and the upper segments take taps
+   of a 40 kΩ string.
+
+Slope below one on the ballasted gates
+   With divider slopes below one the ballasted gates reached only 0.65 to 0.75 V at code 64, and
+   |Γin(64,64)| moved 1.27 dB at tt and 1.79 dB and 5.2° at fast_hot. The unity-slope level
+   shift mended it.
+
+Upper segments on the shared source rail
+   To be off at code 64 with the source at VS the upper segments needed a gate slope near 0.6 and
+   were too weak at code 127. They now sit behind a 5 pF DC block on their own rail VSU, at 0.60
+   of VDD. At 0.55 of VDD the first of them conducted near threshold at the centre code and
+   (64,64) moved 0.63 dB and 2.1°.
+
+Reflector step, third attempt
+   The third attempt at the reflector_step row is the map with ballasted and coupled segments
+   above. It meets both linearity rows at every corner (0.12 dB and 1.1° at most at the locked
+   corners, 0.16 dB and 1.4° at the crossed ones), but steps 0.0087, 0.0090 and 0.0085 a code at
+   tt, slow_cold and fast_hot. The largest step in each band of 16 codes, on the line through
+   the centre, inside \|Γin\| <= 0.28 (a dash where no step of the band lies inside):
+
+   ============  =====  =====  =====  =====  =====  =====  =======  =======
+   Line          0-15   16-31  32-47  48-63  64-79  80-95  96-111   112-126
+   ============  =====  =====  =====  =====  =====  =====  =======  =======
+   tt, I         -      .0054  .0074  .0068  .0049  .0086  .0087    .0065
+   tt, Q         -      .0049  .0071  .0064  .0046  .0081  .0083    .0059
+   slow_cold, I  -      .0045  .0072  .0069  .0050  .0088  .0090    .0065
+   slow_cold, Q  -      -      .0067  .0064  .0046  .0085  .0087    .0061
+   fast_hot, I   -      .0059  .0075  .0067  .0051  .0084  .0085    .0063
+   fast_hot, Q   -      .0060  .0074  .0064  .0047  .0077  .0078    .0054
+   ============  =====  =====  =====  =====  =====  =====  =======  =======
+
+   The linearity rows need every channel off with margin at code 0, under a ±0.37 V swing, and
+   off or ballast-dominated at the centre. That leaves about 20 dead codes at the bottom and about
+   12 around the centre, so the remaining codes take larger steps. A hybrid that ends its
+   terminations in about 20 Ω would shrink both dead zones to 0.63 of their size, which is the
+   lever left for this row.
+
+Reach of the third map
+   The same map reaches 0.278, 0.274 and 0.269 (tt, slow_cold, fast_hot), against 0.28, and 0.244
+   to 0.272 at the crossed corners. The ballasted segments' drain capacitance vanishes as their
+   channels form, which bends the code-0 end of each line by about 35°, and the I = 127 and Q = 0
+   edges fall short. Tuning sweeps traded the bend against the radius. A ballast on the source
+   side cut the bend to about 12° in an own AC study, but needs the shunt inductors retuned.
+
+Gate settling of the third map
+   The 40 kΩ tap string carries the upper segments' gate capacitance behind the DAC's 2 kΩ, so a
+   full-scale step settles to half an LSB in 5.6 to 9.0 ns at tt, against about 2.2 ns, while a
+   63 to 64 step takes 0.3 to 2.0 ns. A lower-impedance DAC or a level shift of its own for each
+   gate is the lever.
+
 Calibration engine and comparators
 ----------------------------------
 
@@ -109,6 +260,13 @@ Stale holds and a false LOCKED
 StrongARM stuck at one output
    The NAND latch loaded the two regeneration nodes unequally, which outweighed 10 mV of input.
    An inverter on each side now buffers the latch nodes.
+
+First decision at slow_hot
+   At mos_ss, 85 °C and 1.14 V the comparator bench gave 20.8 ns, because the I comparator's
+   first decision, from the operating point, left its output set for one cycle, and the bench
+   measured the next one from that state. The operating point holds the latch at its metastable
+   balance, which a chip never sees, and every later decision there took 0.65 to 0.89 ns. The
+   bench now measures from the fourth and fifth edges, after a settled decision of the other sign.
 
 Whole circuit
 -------------
@@ -134,12 +292,53 @@ Code table from short records
    record, 0.0015 from steady state.
 
 Calibration bench CPU time and convergence
-   The whole circuit takes about 8 s of CPU for each nanosecond at 24 GHz, 43 minutes for a 340 ns
-   run at tt, far longer than the 12 minutes planned. Loading the PSP and resistor models, which
-   ngspice runs as compiled Verilog-A, takes 80 % of it, and XSPICE's d_cosim also lowers trtol to
-   one. Trapezoidal integration halved the time, but at 62.5 to 62.8 ns, as the I code stepped from
-   79 to 62, the step collapsed in the bbamp's input pair, which saturates on the negative IF
-   peaks, and in the LNA's second stage. Larger gmin, a shunt resistance, more Newton iterations,
-   damped trapezoidal steps, slower bridge edges and HBTs without self-heating all failed at the
-   same event, and so did gear at a reltol of 3e-3. Gear at the default reltol passed it, so the
-   bench uses it and ends 335 ns after the reset release.
+   The whole circuit took about 8 s of CPU for each nanosecond at 24 GHz under gear at a 1.25 ps
+   ceiling, 43 minutes for a 340 ns run at tt. Most of it is the PSP model, evaluated about 4.3
+   times a time point. Trapezoidal steps halve the points, but they collapsed in the LNA at three
+   places, each mended separately:
+
+   - XSPICE cuts trtol to 1 in a deck that holds A devices, which held the steps well below their
+     ceiling. ``set xtrtol=7`` in the control section restores it and saves 29 % of the points.
+   - At the reset source's breakpoint (3.33 ps, tt, 5.1 ns) the step collapsed in the LNA's input
+     device. The clock and reset sources now have tanh edges and no breakpoints.
+   - Under the full leakage at the start (3.33 ps, fast_hot, 5.18 ns) the same device rang. A
+     slightly damped trapezoidal rule (xmu of 0.49) cut the rejected steps from 42 to 4.
+   - At one I code change 122.8 ns into the run (2.5 ps, tt and slow_cold) the step collapsed in
+     the LNA, and no option tried (minbreak, xmu, bridge edges, the d_cosim delay) moved it. The
+     first folded bbamp did not change it either, so saturation was not its cause. A 3.33 ps
+     ceiling passes it. The hazard stays open, and each run is checked for a time step failure.
+
+   - After the LNA's cascode was rebuilt with a two-finger device, the step collapsed in that
+     device at 3.1 ns at fast_hot, and the sign-off run failed on it. An xmu of 0.45 passed it.
+     With the LNA's lower-Q loads and a reltol of 2e-3 it collapsed again at 0.25 ns, and at
+     0.96 ns with the default reltol. An xmu of 0.40 passes every corner.
+
+   At 3.33 ps with KLU a whole run took 1414 to 1906 CPU s on a loaded machine, where the power
+   bench ran 1.6 times slower than in the sign-off run.
+
+Residual bench under mismatch
+   ngspice draws each mismatch value in the order in which instances expand. The code table's
+   deck held the canceller alone and the leakage deck put the receiver first, so in sample 2 code
+   (32,49) reflected (-0.2238, -0.0199) in the circuit against (-0.2218, +0.0002) in the table,
+   0.020 apart, which was the whole of the 19.6 dB. The canceller is now the first mismatched
+   instance in every deck, and the two agree within 0.0009.
+
+Residual targets at a 2.5 ps step
+   At a 2.5 ps step the ideal targets lie 0.006 to 0.019 from the null of the board as simulated,
+   which alone would leave about 21 dB. The bench takes its targets from the simulated board.
+
+Residual search stalled by a dead zone
+   With the third map the local fits put phase 90 at codes (106,6), 0.019 from its target, and
+   the residual there was 22.7 dB at tt. The map does not move below about code 20, so the fit
+   saw no slope and stalled. A pattern walk from the nearest code, with steps from 16 codes down
+   to 1, now follows each phase still 0.005 or more off its target, and phase 90 ends 0.004 off
+   with 36.5 dB.
+
+Singular matrix in a mismatch sample
+   In mismatch sample 7 the operating point of some codes warned of a singular matrix at a DAC
+   node, and ngspice solved it by gmin stepping. The bench took any such warning as a failed run.
+   It now fails only where no stepping completed after the warning.
+
+Step ceiling of the axis deck
+   Two variables of the axis-angle deck shared a name, which set its step ceiling to 6 s, and the
+   run stopped with a time step too small. The variable was renamed.

@@ -207,4 +207,43 @@ test cell-garbled {a point outside the code range or not a number is refused} -b
     list [catch {codes::cell 128.5 3} one] [catch {codes::cell x 3} two]
 } -result {1 1}
 
+test pattern-inside {a code inside the range gets its four neighbours a step away} -body {
+    codes::pattern 40 90 8
+} -result {{32 90} {40 82} {40 98} {48 90}}
+
+test pattern-edge {a step past the range is clipped, and a neighbour that falls on the code is dropped} -body {
+    list [codes::pattern 0 3 4] [codes::pattern 127 127 1]
+} -result {{{0 0} {0 7} {4 3}} {{126 127} {127 126}}}
+
+test pattern-garbled {a code out of range, a fractional code or a step below one is refused} -body {
+    list [catch {codes::pattern 128 3 1}] [catch {codes::pattern 12.5 3 1}] [catch {codes::pattern 12 3 0}]
+} -result {1 1 1}
+
+test pattern-walk {a walk by halving steps reaches the code nearest a target past a dead zone} -body {
+    # Map with no change of Gamma below code 20 on the Q axis, where the local fit stalls
+    proc map {ci cq} {
+        set q [expr {max(0, $cq - 20)}]
+        list [expr {-0.3 + 0.0047*$ci}] [expr {-0.28 + 0.0060*$q}]
+    }
+    set target [map 106 23]
+    set current {106 6}
+    set step 16
+    for {set round 0} {$round < 20 && $step >= 1} {incr round} {
+        set best $current
+        set best_distance [codes::distance [map {*}$current] $target]
+        foreach codes [codes::pattern {*}$current $step] {
+            set distance [codes::distance [map {*}$codes] $target]
+            if {$distance < $best_distance} {
+                set best $codes
+                set best_distance $distance
+            }
+        }
+        if {$best eq $current} {
+            set step [expr {$step/2}]
+        }
+        set current $best
+    }
+    set current
+} -result {106 23}
+
 cleanupTests

@@ -109,4 +109,21 @@ test travel-garbled {a code that is not a number, or no codes at all, is refused
     list [catch {measure::travel {64 x 70} 64} one] [catch {measure::travel {} 64} two] [catch {measure::travel {64 70.4} 64} three]
 } -result {1 1 1}
 
+test log-clean {a log with notes and no failure gives nothing} -body {
+    measure::log_failure "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nNo. of Data Rows : 600"
+} -result {}
+
+test log-recovered {a singular matrix that gmin stepping then solved does not void the run} -body {
+    measure::log_failure "vdd#branch -0.00056\n\nWarning: singular matrix:  check node x.half5\n\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+} -result {}
+
+test log-singular {a singular matrix with no stepping after it voids the run} -body {
+    measure::log_failure "Warning: singular matrix:  check node x.half5\n\ntran simulation(s) aborted\nNo. of Data Rows : 12"
+} -result {Warning: singular matrix:  check node x.half5}
+
+test log-errors {an error or a collapsed time step voids the run, whichever comes first} -body {
+    list [measure::log_failure "ok\ndoAnalyses: TRAN:  Timestep too small; time = 3.1e-09\nError: later"] \
+        [measure::log_failure "Error: unknown subckt: xc\nWarning: singular matrix:  check node n1"]
+} -result {{doAnalyses: TRAN:  Timestep too small; time = 3.1e-09} {Error: unknown subckt: xc}}
+
 cleanupTests

@@ -225,3 +225,27 @@ proc codes::cell {ci cq} {
     }
     return $found
 }
+
+# Codes a step away from a code along each axis, inside the code range
+#
+# A pattern search walks from the nearest measured code with these neighbours, halving the
+# step when none of them lies nearer the target, because the local fit stalls where the map
+# bends at the edge of a dead zone.
+proc codes::pattern {ci cq step} {
+    foreach value [list $ci $cq] {
+        if {![string is integer -strict $value] || $value < 0 || $value > 127} {
+            error "codes: '$value' is not a code from 0 to 127"
+        }
+    }
+    if {![string is integer -strict $step] || $step < 1} {
+        error "codes: '$step' is not a step of one code or more"
+    }
+    set found {}
+    foreach {di dq} [list $step 0 -$step 0 0 $step 0 -$step] {
+        set i [expr {min(127, max(0, $ci + $di))}]
+        set q [expr {min(127, max(0, $cq + $dq))}]
+        if {$i == $ci && $q == $cq} continue
+        lappend found [list $i $q]
+    }
+    return [lsort -unique $found]
+}

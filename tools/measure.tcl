@@ -141,3 +141,30 @@ proc measure::travel {codes start} {
     }
     return [list [expr {$previous - round($start)}] $path]
 }
+
+# First line of an ngspice log that voids the run, or an empty string
+#
+# A singular matrix at an operating point counts only when no gmin or source stepping
+# completed after it, because ngspice then solves the point by stepping and says so.
+proc measure::log_failure {text} {
+    set lines [split $text \n]
+    set count [llength $lines]
+    for {set index 0} {$index < $count} {incr index} {
+        set line [lindex $lines $index]
+        if {[regexp {Error|error:|Timestep too small} $line]} {
+            return $line
+        }
+        if {[string match "*singular matrix*" $line]} {
+            set recovered 0
+            foreach next [lrange $lines [expr {$index + 1}] [expr {$index + 4}]] {
+                if {[regexp {stepping completed} $next]} {
+                    set recovered 1
+                }
+            }
+            if {!$recovered} {
+                return $line
+            }
+        }
+    }
+    return {}
+}

@@ -3,6 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools phasor.tcl]
 source [file join $root tools codes.tcl]
+source [file join $root tools measure.tcl]
 
 set frequency 24.125e9
 
@@ -26,6 +27,10 @@ set ceiling 2.5p
 # Stride of the two centre lines and the bound on refinement rounds
 set stride 8
 set rounds 4
+
+# Pattern walk: from how far off a phase walks, and at most how many rounds
+set walk_from 0.005
+set walks 10
 
 # Codes measured so far, as "ci cq" -> {re im}, and the CPU spent in ngspice
 set measured [dict create]
@@ -129,8 +134,9 @@ proc simulate {name text data} {
     set channel [open $log r]
     set text [read $channel]
     close $channel
-    if {[regexp -line {^.*(Error|error:|singular matrix|Timestep too small).*$} $text line]} {
-        error "residual: $name: $line"
+    set failure [measure::log_failure $text]
+    if {$failure ne {}} {
+        error "residual: $name: $failure"
     }
     say [format "%s took %.1f CPU s" $name $seconds]
     if {$data eq {}} {
@@ -338,7 +344,7 @@ proc local {codes point} {
 }
 
 proc main {} {
-    global header netlist work centre phases measured stride rounds pass leak antenna cpu targets
+    global header netlist work centre phases measured stride rounds walk_from walks pass leak antenna cpu targets
     set header [need_env SIGNOFF_HEADER]
     set netlist [need_env SIGNOFF_NETLIST]
     set work [need_env SIGNOFF_DIR]
@@ -400,6 +406,47 @@ proc main {} {
             }]
             say [format "phase %3d, round %d: fitted codes (%.2f, %.2f), %d of its cell still to measure" \
                 $phase $round {*}$fitted [llength [dict get $next $phase]]]
+        }
+    }
+
+    # Walk by a shrinking pattern from each nearest code still well off its target, because the
+    # local fit stalls where the map bends at the edge of a dead zone
+    set table [lmap codes [dict keys $measured] {entry $codes}]
+    set walk [dict create]
+    foreach phase $phases {
+        set nearest [codes::nearest $table [target $phase]]
+        set error [codes::distance [lrange $nearest 2 3] [target $phase]]
+        if {$error > $walk_from} {
+            dict set walk $phase [list [lrange $nearest 0 1] [expr {$error > 0.01 ? 16 : 2}]]
+        }
+    }
+    for {set round 1} {$round <= $walks && [dict size $walk] > 0} {incr round} {
+        set sequence {}
+        dict for {phase state} $walk {
+            lassign $state current step
+            lappend sequence {*}[codes::pattern {*}$current $step]
+        }
+        measure_codes walk$round $sequence
+        foreach phase [dict keys $walk] {
+            lassign [dict get $walk $phase] current step
+            set best $current
+            set best_distance [codes::distance [dict get $measured $current] [target $phase]]
+            foreach codes [codes::pattern {*}$current $step] {
+                set distance [codes::distance [dict get $measured $codes] [target $phase]]
+                if {$distance < $best_distance} {
+                    set best $codes
+                    set best_distance $distance
+                }
+            }
+            if {$best eq $current} {
+                set step [expr {$step/2}]
+            }
+            say [format "phase %3d, walk %d: codes %s, %.4f from the target" $phase $round $best $best_distance]
+            if {$step < 1} {
+                dict unset walk $phase
+            } else {
+                dict set walk $phase [list $best $step]
+            }
         }
     }
 

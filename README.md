@@ -25,42 +25,45 @@ for Automotive Applications*, section 5.6 (the variable reflector).
 
 ## Results
 
-Every figure below comes from the schematic netlists, in the sign-off run that .ci/run made on a
-clean clone of commit e45b496 (`signoff run signoff/sutleakcal.toml`), at the typical, slow_cold
-and fast_hot corners, with the worst corner named. That run ended in SIGNOFF FAIL only because
-signoff/pending still listed the residual at eight phases, which it met, and the row has been
-taken off since. Nothing is drawn or extracted yet, and no figure comes from the model, which is
-not built yet. signoff/pending lists each row that is not met, with its reason.
+Every figure below comes from the schematic netlists, in `signoff sim signoff/sutleakcal.toml
+BENCH` runs of every bench made on the tree of this commit before it was committed, at the
+typical, slow_cold and fast_hot corners, with the worst corner named. The sign-off run of .ci/run
+repeats them. Nothing is drawn or extracted yet, so the rows that the specification judges on the
+extracted reflector come from its schematic, and no figure comes from the model, which is not
+built yet. signoff/pending lists each row that is not met, with its reason.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| Residual leakage after the start-up search, whole circuit with its engine | at least 25 dB | 32.9 dB | 24.2 dB | slow_cold | met at tt (function_typical), missed at slow_cold, pending |
-| Cycles from reset release until both codes settle and hold | at most 32 | 17 | 23 | slow_cold | met |
-| Comparator input settling after a code change (own row) | at most 4 ns | 3.89 ns | 4.04 ns | fast_hot | missed, pending |
-| Residual leakage at eight antenna phases, codes from the bench's own table search | at least 25 dB | 27.6 dB | 26.2 dB | fast_hot | met on the schematic |
-| The same over 8 fixed-seed mismatch samples at tt | at least 25 dB | | 19.6 dB | sample 2 | missed, pending |
-| Reflector reach | at least 0.28 | 0.302 | 0.262 | slow_cold | missed, pending |
-| Change of \|Γin\| from -20 to 0 dBm | at most 0.5 dB | 0.35 dB | 1.61 dB | fast_hot | missed, pending |
-| Change of the phase of Γin from -20 to 0 dBm | at most 3° | 1.16° | 9.16° | slow_cold | missed, pending |
-| Receiver input 1 dB compression | at least -25 dBm | -21.4 dBm | -22.4 dBm | slow_cold | met |
-| LNA noise figure at 24 GHz, -10 and 85 °C | at most 5.5 dB | 4.08 dB | 4.91 dB | slow_cold, 85 °C | met |
-| LNA stability factor μ, 1 to 100 GHz | at least 1 | 1.19 | 1.17 | slow_cold, 85 °C | met |
-| Bias start-up after the supply ramp | at most 1000 ns | 201 ns | 357 ns | slow_cold | met |
-| Supply power, both supplies | at most 40 mW | 26.6 mW (VCC 14.5 mA, VDD 0.42 mA) | | tt | met |
-| Axis angle at the IF outputs (own row) | at most 30° | 17.8° | 51.0° | slow_cold | missed, pending |
-| Reflector step per code (own row) | at most 0.006 | 0.0176 | 0.0192 | slow_cold | missed, pending |
-| \|Γin(64,64)\| (own row) | at least 0.1 | 0.260 | 0.0957 | slow_cold | missed, pending |
-| AM-to-PM at -18 dBm (own row) | at most 20° | 4.96° | 7.56° | slow_cold | met |
+| Residual leakage after the start-up search, whole circuit with its engine, antenna at 194° | at least 25 dB | 23.3 dB | 22.0 dB | fast_hot | missed, pending |
+| Cycles from reset release until both codes settle and hold | at most 32 | 28 | 28 | tt | met |
+| Comparator input settling after a code change (own row) | at most 4 ns | 4.56 ns | 4.56 ns | tt | missed, pending |
+| Residual leakage at eight antenna phases, codes from the bench's own table search | at least 25 dB | 35.8 dB | 35.1 dB | slow_cold | met on the schematic |
+| The same over 8 fixed-seed mismatch samples at tt | at least 25 dB | | 35.4 dB | sample 5 | met on seven samples; the eighth is first judged in .ci/run |
+| Reflector reach | at least 0.28 | 0.278 | 0.269 | fast_hot | missed, pending |
+| Change of \|Γin\| from -20 to 0 dBm | at most 0.5 dB | 0.11 dB | 0.12 dB | slow_cold | met on the schematic |
+| Change of the phase of Γin from -20 to 0 dBm | at most 3° | 0.95° | 1.08° | fast_hot | met on the schematic |
+| Receiver input 1 dB compression | at least -25 dBm | -20.5 dBm | -21.6 dBm | slow_cold | met |
+| LNA noise figure at 24 GHz, -10 and 85 °C | at most 5.5 dB | 3.72 dB | 4.52 dB | slow_cold, 85 °C | met |
+| LNA stability factor μ, 1 to 100 GHz | at least 1 | 1.20 | 1.18 | slow_cold, 85 °C | met |
+| Bias start-up after the supply ramp | at most 1000 ns | 202 ns | 357 ns | slow_cold | met |
+| Supply power, both supplies | at most 40 mW | 23.9 mW (VCC 12.9 mA, VDD 0.58 mA) | | tt | met |
+| Axis angle at the IF outputs (own row) | at most 30° | 5.2° | 20.0° | fast_hot | met |
+| Reflector step per code (own row) | at most 0.006 | 0.0087 | 0.0090 | slow_cold | missed, pending |
+| \|Γin(64,64)\| (own row) | at least 0.1 | 0.108 | 0.090 | fast_hot | missed, pending |
+| AM-to-PM at -18 dBm (own row) | at most 20° | 4.6° | 6.7° | slow_cold | met |
+| LNA input match S11, -10 and 85 °C (own row) | at most -15 dB | -27.6 dB | -15.3 dB | slow_cold, 85 °C | met |
+| StrongARM decision for 1 mV (own row) | at most 1 ns | 0.65 ns | 0.89 ns | slow_cold | met |
 | Model agreement, logic bench, reset test, flow | | | | | not built, pending |
 
 ![Codes and LOCKED in the calibration run at tt](doc/calibration.png)
 
 ![Reflection over the walked codes at tt](doc/reach.png)
 
-The two plots are made by `tclsh doc/plots.tcl build/signoff/sutleakcal/spec` from the same run,
-through gnuplot, which only this script needs. doc/datasheet.rst holds the pins, the application
-conditions (the board coupler must isolate at least 40 dB at 24.125 GHz), the block figures and
-the CPU time of each bench.
+The two plots come from an earlier sign-off run of the first circuit and are not yet redrawn for
+the third reflector map. `tclsh doc/plots.tcl build/signoff/sutleakcal/spec` makes them from a
+sign-off run, through gnuplot, which only this script needs. doc/datasheet.rst holds the pins,
+the application conditions (the board coupler must isolate at least 40 dB at 24.125 GHz), the
+block figures, the crossed corners and the CPU time of each bench.
 
 ## Set-up and use
 
@@ -94,5 +97,6 @@ checks the rest.
 | rtl | the calibration engine and its d_cosim wrapper |
 | tools | the phasor fit, the time-domain measurements, the code search and the residual bench |
 | signoff | the configuration, the locked limits copy and the pending list |
+| crossed | the configuration of the crossed corners, run outside CI by `make crossed` |
 | tests | Tcl suites, the engine's testbench, tests/cases and the known misses |
 | doc | datasheet, design review, failure notes, and the plots with their generator |
