@@ -4,8 +4,8 @@ XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all setup netlist test test-tcl signoff crossed clean
-all: setup netlist cosim
+.PHONY: all setup netlist layout layout-picture test test-tcl signoff crossed clean
+all: setup netlist cosim layout
 
 # Install what Debian packages, and check the tools that it doesn't
 setup:
@@ -28,6 +28,26 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	  -o $(CURDIR)/build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* misses a symbol"; rm -f $@; exit 1; }
+
+# Draw dac7 in Magic, from build/layout so that the EXTBlock marker cell lands there too
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/dac7.gds
+
+build/layout/%.gds: layout/%.tcl layout/prims.tcl layout/markers.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
+	@[ -s $@ ] || { echo "Magic wrote no $@"; exit 1; }
+
+# Render the dac7 picture in KLayout's batch mode, with the kit's layer colours
+layout-picture: doc/dac7_layout.png
+
+doc/dac7_layout.png: build/layout/dac7.gds
+	printf '%s\n' 'import klayout.lay as lay' 'view = lay.LayoutView()' 'view.load_layout(gds, True)' \
+	  'view.load_layer_props(lyp)' 'view.max_hier()' 'view.zoom_fit()' 'view.save_image(png, 900, 560)' \
+	  > build/layout/picture.py
+	klayout -b -rd gds=$< -rd png=$@ -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
+	  -r build/layout/picture.py
 
 # Tcl suites and the calcore testbench, summed on the last line
 test: all build/rtl/calcore_tb.vvp

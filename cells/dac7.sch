@@ -285,7 +285,3 @@ C {sg13g2_pr/rppd.sym} 800 2100 0 0 {name=RD2 w=1e-6 l=7.51e-6 model=rppd body=V
 C {devices/lab_pin.sym} 800 2070 0 0 {name=l163 lab=VSS}
 C {devices/lab_pin.sym} 800 2130 0 0 {name=l164 lab=VSS}
 T {dummy unit} 825 2135 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1000 2100 0 0 {name=Cw1 m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1000 2070 0 0 {name=l165 lab=OUT}
-C {devices/lab_pin.sym} 1000 2130 0 0 {name=l166 lab=VSS}
-T {wire load} 1025 2135 0 0 0.15 0.15 {}

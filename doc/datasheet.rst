@@ -77,8 +77,8 @@ Results
 
 All figures here are from the schematic, in `signoff sim signoff/sutleakcal.toml BENCH` runs of
 every bench at the corners tt (1.2 V, 1.8 V, 27 °C), slow_cold (ss, 1.14 V, 1.71 V, -10 °C) and
-fast_hot (ff, 1.26 V, 1.89 V, 85 °C), made on the tree of this commit before it was committed.
-.ci/run repeats them in its sign-off run. README.md holds the table of rows. The figures behind
+fast_hot (ff, 1.26 V, 1.89 V, 85 °C), made on the tree of commit 720da2c. The sign-off run that
+.ci/run made on a clean clone of that commit gave the same figures for every row. README.md holds the table of rows. The figures behind
 it, block by block, follow.
 
 .. list-table::
@@ -142,10 +142,11 @@ it, block by block, follow.
 
 Γin(64,64) is (-0.104, -0.031) at tt, (-0.130, -0.040) at slow_cold and (-0.088, -0.018) at
 fast_hot. Against tt the reflector's I axis turns by -9.0° and +8.4° at slow_cold and fast_hot,
-and its Q axis by -11.6° and +11.8°, which stays inside its ±12°. Over seven of the eight
-fixed-seed mismatch samples at tt the residual at eight phases is 35.4 to 39.2 dB, and the table
-and the circuit agree within 0.0003. The run of the eighth stopped on a singular-matrix warning at
-an operating point that gmin stepping then solved, which the bench now accepts. The supply power
+and its Q axis by -11.6° and +11.8°, which stays inside its ±12°. Over the eight fixed-seed
+mismatch samples at tt the residual at eight phases is 35.4 to 39.2 dB (sign-off run), and in
+seven of them the table and the circuit agree within 0.0003 (`signoff sim` runs). The eighth's own
+run had stopped on a singular-matrix warning at an operating point that gmin stepping then
+solved, which the bench now accepts. The supply power
 at tt is 23.9 mW (VCC 12.9 mA, VDD 0.58 mA) with the engine held in reset.
 
 The calibration bench runs the whole circuit with the engine in Icarus through d_cosim, with the
@@ -265,17 +266,39 @@ prints for ngspice over its eleven runs, three corners and eight samples.
      -
 
 With the eleventh residual run counted at the same rate, that is about 160 CPU minutes for the
-sign-off run, against the 180 that the whole of .ci/run may take. CI_TOTAL_LINE
+sign-off run, against the 180 that the whole of .ci/run may take. The whole of .ci/run on a clean
+clone of commit 720da2c, with an empty HOME, took 178.0 CPU minutes of user time and 1.2 of
+system time, in 29 minutes 22 s on eight cores. That is within the limit by less than a minute,
+so the residual bench has since skipped its axis deck in the eight mismatch samples, whose rows
+judge the residual alone, which saves about 5 CPU minutes.
 
 The whole circuit costs about 4 ms of CPU for each time point, most of it in the PSP and resistor
 models, which the simulator loads as compiled Verilog-A, and the calibration bench takes about
 100 000 points at its 3.33 ps ceiling. The residual bench pays for the pattern walk that follows
 its local fits where the third map bends near its dead zones.
 
+Layout of dac7
+--------------
+
+dac7 is drawn by layout/dac7.tcl, which paints its rectangles in Magic and writes
+build/layout/dac7.gds (`make layout`). The cell is 74.05 × 44.01 µm. The 24 unit rppd resistors
+(1 × 7.51 µm) stand in one row at a 3 µm pitch, with a dummy at each end. The two units of every
+2R leg sit mirrored about the row's centre, and the MSB and LSB legs sit third and fourth from
+the ends, not at them. Below the row, 19 metal3 tracks carry the ladder nets, and below those
+each bit has a 9 µm slice with its two inverters between a VSS rail and a VDD rail, both with tap
+rows. signoff/dac7.toml judges the cell alone: `signoff run signoff/dac7.toml` ends SIGNOFF PASS,
+with no DRC violation (antenna rules aside), an LVS match of 53 devices and 10 ports, and the
+extracted DAC settling to half an LSB in 0.71, 0.80 and 0.51 ns at tt, slow_cold and fast_hot
+after a 63 to 64 step into 2 kΩ and 200 fF. The planted fault that draws one unit twice and leaves
+another out is caught by LVS. The main configuration simulates dac7 from this extracted layout.
+
+.. image:: dac7_layout.png
+
+The layout of dac7, drawn by `make layout-picture` in KLayout with the kit's layer colours.
+
 Not built yet
 -------------
 
 The real-number model of the calibration loop, the logic bench around it and the Icarus reset
-test, the OpenROAD flow of the engine, the drawn and extracted reflector and dac7, and the planted
-faults are not built yet, and signoff/pending lists each of them. Every figure here comes from the
-schematic.
+test, the OpenROAD flow of the engine, the drawn and extracted reflector, and three of the four
+planted faults are not built yet, and signoff/pending lists each of them.

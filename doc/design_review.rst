@@ -228,8 +228,9 @@ line of R6.
      - medium
      - The lna within ±8° with S11 at -15 dB or better, the 45° line counted in the reflector's
        ±12°, and the board condition stated on the whole loop phase.
-     - S11 is a row of the lna_stability bench (lna_input_match, at most -15 dB at -10 and 85 °C):
-       -27.6 dB at worst at tt, -15.3 dB at slow_cold and -15.5 dB at fast_hot. The LNA turns by
+     - S11 is a row of the lna_stability bench (lna_input_match, at most -15 dB at the corner's
+       temperature): -30.5, -18.6 and -18.3 dB at tt, slow_cold and fast_hot, and -15.3 dB at
+       worst in the bench's runs at -10 and 85 °C. The LNA turns by
        -6.2° and +3.9°. The board condition on the loop phase is not written yet.
    * - R23
      - A held axis follows drift in one direction only. Held at 71 after a step from 70, with the

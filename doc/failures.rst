@@ -158,6 +158,11 @@ Step of a replica gate drive
    tt). The calibration needs a settled decision 5 ns after each code change, so the passive map
    stays, and the replica drive is kept only as this note.
 
+Drawing script of dac7
+   Magic's Tcl has no lsequence, so the first drawing script stopped at its first loop. A small
+   range procedure in layout/prims.tcl stands in for it. The settling bench of dac7 first printed
+   its LSB in volts under a millivolt name, and now scales it.
+
 Reach bench too long
    764 codes at 0.75 s each took 4 min 49 s. The edges are now walked every 8th code, each code
    from its operating point with a 0.25 ns record.

@@ -343,6 +343,14 @@ proc local {codes point} {
     return [lmap codes $near {entry $codes}]
 }
 
+# Whether the header draws mismatch, from the kit's mismatch sections that it loads
+proc mismatch_sample {header} {
+    set channel [open $header r]
+    set text [read $channel]
+    close $channel
+    return [regexp -line {^\.lib\s.*_mismatch\s*$} $text]
+}
+
 proc main {} {
     global header netlist work centre phases measured stride rounds walk_from walks pass leak antenna cpu targets
     set header [need_env SIGNOFF_HEADER]
@@ -474,10 +482,16 @@ proc main {} {
         set table_error [expr {max($table_error, $difference)}]
     }
 
-    set axis [axis_error [lrange [dict get $chosen 0] 0 1]]
+    # Skip the axis deck in a mismatch sample, whose rows judge the residual alone
+    set sample [mismatch_sample $header]
+    if {!$sample} {
+        set axis [axis_error [lrange [dict get $chosen 0] 0 1]]
+    }
     say [format "%.1f CPU s in ngspice" $cpu]
     puts [format "worst_db = %.3f" $worst]
-    puts [format "axis_error_deg = %.2f" $axis]
+    if {!$sample} {
+        puts [format "axis_error_deg = %.2f" $axis]
+    }
     puts [format "table_error = %.5f" $table_error]
 }
 

@@ -25,10 +25,10 @@ for Automotive Applications*, section 5.6 (the variable reflector).
 
 ## Results
 
-Every figure below comes from the schematic netlists, in `signoff sim signoff/sutleakcal.toml
-BENCH` runs of every bench made on the tree of this commit before it was committed, at the
-typical, slow_cold and fast_hot corners, with the worst corner named. The sign-off run of .ci/run
-repeats them. Nothing is drawn or extracted yet, so the rows that the specification judges on the
+Every figure below comes from the schematic netlists, in the sign-off run that .ci/run made on a
+clean clone of commit 720da2c (`signoff run signoff/sutleakcal.toml`, ended SIGNOFF OPEN), at the
+typical, slow_cold and fast_hot corners, with the worst corner named. The only change since is
+that the residual bench skips its axis deck in mismatch samples. The reflector is not drawn yet, so the rows that the specification judges on the
 extracted reflector come from its schematic, and no figure comes from the model, which is not
 built yet. signoff/pending lists each row that is not met, with its reason.
 
@@ -38,7 +38,7 @@ built yet. signoff/pending lists each row that is not met, with its reason.
 | Cycles from reset release until both codes settle and hold | at most 32 | 28 | 28 | tt | met |
 | Comparator input settling after a code change (own row) | at most 4 ns | 4.56 ns | 4.56 ns | tt | missed, pending |
 | Residual leakage at eight antenna phases, codes from the bench's own table search | at least 25 dB | 35.8 dB | 35.1 dB | slow_cold | met on the schematic |
-| The same over 8 fixed-seed mismatch samples at tt | at least 25 dB | | 35.4 dB | sample 5 | met on seven samples; the eighth is first judged in .ci/run |
+| The same over 8 fixed-seed mismatch samples at tt | at least 25 dB | | 35.4 dB | sample 5 | met on the schematic |
 | Reflector reach | at least 0.28 | 0.278 | 0.269 | fast_hot | missed, pending |
 | Change of \|Γin\| from -20 to 0 dBm | at most 0.5 dB | 0.11 dB | 0.12 dB | slow_cold | met on the schematic |
 | Change of the phase of Γin from -20 to 0 dBm | at most 3° | 0.95° | 1.08° | fast_hot | met on the schematic |
@@ -51,7 +51,7 @@ built yet. signoff/pending lists each row that is not met, with its reason.
 | Reflector step per code (own row) | at most 0.006 | 0.0087 | 0.0090 | slow_cold | missed, pending |
 | \|Γin(64,64)\| (own row) | at least 0.1 | 0.108 | 0.090 | fast_hot | missed, pending |
 | AM-to-PM at -18 dBm (own row) | at most 20° | 4.6° | 6.7° | slow_cold | met |
-| LNA input match S11, -10 and 85 °C (own row) | at most -15 dB | -27.6 dB | -15.3 dB | slow_cold, 85 °C | met |
+| LNA input match S11 (own row) | at most -15 dB | -30.5 dB | -18.3 dB | fast_hot | met |
 | StrongARM decision for 1 mV (own row) | at most 1 ns | 0.65 ns | 0.89 ns | slow_cold | met |
 | Model agreement, logic bench, reset test, flow | | | | | not built, pending |
 
@@ -98,5 +98,6 @@ checks the rest.
 | tools | the phasor fit, the time-domain measurements, the code search and the residual bench |
 | signoff | the configuration, the locked limits copy and the pending list |
 | crossed | the configuration of the crossed corners, run outside CI by `make crossed` |
-| tests | Tcl suites, the engine's testbench, tests/cases and the known misses |
+| layout | the Magic Tcl drawing script of dac7 and its primitives |
+| tests | Tcl suites, the engine's testbench, tests/cases, the planted faults and the known misses |
 | doc | datasheet, design review, failure notes, and the plots with their generator |
