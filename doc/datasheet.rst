@@ -290,15 +290,30 @@ rows. signoff/dac7.toml judges the cell alone: `signoff run signoff/dac7.toml` e
 with no DRC violation (antenna rules aside), an LVS match of 53 devices and 10 ports, and the
 extracted DAC settling to half an LSB in 0.71, 0.80 and 0.51 ns at tt, slow_cold and fast_hot
 after a 63 to 64 step into 2 kΩ and 200 fF. The planted fault that draws one unit twice and leaves
-another out is caught by LVS. The main configuration simulates dac7 from this extracted layout.
+another out is caught by LVS. The main configuration still simulates the schematic of dac7,
+because the extracted netlist gives every gate finger a PSP instance of its own and took the
+calibration bench past 36 CPU minutes a run, and a 15 fF wire load on each DAC's route to its
+gate network now sits in spice/canceller.spice.
 
 .. image:: dac7_layout.png
 
 The layout of dac7, drawn by `make layout-picture` in KLayout with the kit's layer colours.
 
+Planted faults
+--------------
+
+Two of the four planted faults are built. Each is a patch in tests/faults whose first lines say
+that it is a deliberate test bug, and signoff applies it to a copy of the project. fault-layout
+draws one unit of dac7 twice and leaves another out, and the LVS of signoff/dac7.toml catches it.
+fault-circuit enters the LNA's input inductor ten times too large, and the S11 row of
+signoff/lna.toml, the lna_stability bench at tt alone, catches it. A fault aimed at the reflector's
+step cannot be caught while that row is missed, and signoff reruns a configuration's whole
+specification on a clean copy for each fault, which for the main configuration would double CI,
+so the short configuration carries it.
+
 Not built yet
 -------------
 
 The real-number model of the calibration loop, the logic bench around it and the Icarus reset
-test, the OpenROAD flow of the engine, the drawn and extracted reflector, and three of the four
+test, the OpenROAD flow of the engine, the drawn and extracted reflector, and two of the four
 planted faults are not built yet, and signoff/pending lists each of them.

@@ -6,6 +6,10 @@ Xbias VS VSU VBP VDD VSS refbias
 Xdaci DI0 DI1 DI2 DI3 DI4 DI5 DI6 GI VDD VSS dac7
 Xdacq DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 GQ VDD VSS dac7
 
+* Wire loads of the routes from each DAC to its gate network
+Cwi GI VSS 15f
+Cwq GQ VSS 15f
+
 * Hybrid of two coupled windings, 50 ohm ports
 Xhybrid N1 THRU CPL ISO ind_coupled l=419p k=0.711
 

@@ -27,8 +27,9 @@ for Automotive Applications*, section 5.6 (the variable reflector).
 
 Every figure below comes from the schematic netlists, in the sign-off run that .ci/run made on a
 clean clone of commit 720da2c (`signoff run signoff/sutleakcal.toml`, ended SIGNOFF OPEN), at the
-typical, slow_cold and fast_hot corners, with the worst corner named. The only change since is
-that the residual bench skips its axis deck in mismatch samples. The reflector is not drawn yet, so the rows that the specification judges on the
+typical, slow_cold and fast_hot corners, with the worst corner named. Since then the residual bench
+skips its axis deck in mismatch samples, and dac7's wire load moved from its schematic to the
+canceller's netlist, which leaves the simulated circuit as it was. The reflector is not drawn yet, so the rows that the specification judges on the
 extracted reflector come from its schematic, and no figure comes from the model, which is not
 built yet. signoff/pending lists each row that is not met, with its reason.
 
@@ -96,7 +97,7 @@ checks the rest.
 | benches | ngspice decks, their Tcl post scripts, and the board models (transmitter, coupler, antenna, LO, clock) |
 | rtl | the calibration engine and its d_cosim wrapper |
 | tools | the phasor fit, the time-domain measurements, the code search and the residual bench |
-| signoff | the configuration, the locked limits copy and the pending list |
+| signoff | the main configuration, the analog configuration of dac7, the short LNA configuration that carries a planted fault, the locked limits copy and the pending list |
 | crossed | the configuration of the crossed corners, run outside CI by `make crossed` |
 | layout | the Magic Tcl drawing script of dac7 and its primitives |
 | tests | Tcl suites, the engine's testbench, tests/cases, the planted faults and the known misses |
