@@ -163,6 +163,15 @@ Drawing script of dac7
    range procedure in layout/prims.tcl stands in for it. The settling bench of dac7 first printed
    its LSB in volts under a millivolt name, and now scales it.
 
+Extracted dac7 in the whole circuit
+   With the main configuration simulating dac7 from its extracted layout, the calibration bench
+   passed 36 CPU minutes a run without finishing, against about 24 on the schematic, and the
+   residual bench's deck of 24 codes took 2.5 minutes instead of 50 s. Magic's extraction gives
+   every gate finger a PSP instance of its own, about five times the devices of the schematic,
+   whose multi-finger devices are one instance each. The main configuration simulates dac7's
+   schematic until the extracted fingers are merged, and the DAC routes' wire load sits in the
+   canceller netlist.
+
 Reach bench too long
    764 codes at 0.75 s each took 4 min 49 s. The edges are now walked every 8th code, each code
    from its operating point with a 0.25 ns record.
