@@ -270,7 +270,9 @@ sign-off run, against the 180 that the whole of .ci/run may take. The whole of .
 clone of commit 720da2c, with an empty HOME, took 178.0 CPU minutes of user time and 1.2 of
 system time, in 29 minutes 22 s on eight cores. That is within the limit by less than a minute,
 so the residual bench has since skipped its axis deck in the eight mismatch samples, whose rows
-judge the residual alone, which saves about 5 CPU minutes.
+judge the residual alone, which saves about 5 CPU minutes. The whole of .ci/run on a clean clone
+of commit 7aa4646 still took 191.4 CPU minutes of user time and 1.4 of system time, in 33 minutes
+7 s, over the limit, with all three calibration runs between 26 and 31 CPU minutes.
 
 The whole circuit costs about 4 ms of CPU for each time point, most of it in the PSP and resistor
 models, which the simulator loads as compiled Verilog-A, and the calibration bench takes about
