@@ -11,7 +11,7 @@ all: setup netlist cosim layout
 setup:
 	@command -v tclsh >/dev/null && echo 'package require tcltest' | tclsh >/dev/null 2>&1 || \
 	  { apt-get update -qq && apt-get install -y -qq tcl tcllib; }
-	@for tool in ngspice xschem iverilog vvp; do \
+	@for tool in ngspice xschem iverilog vvp magic; do \
 	  command -v $$tool >/dev/null || { echo "$$tool is missing"; exit 1; }; done
 	@[ -d "$(PDK_ROOT)/ihp-sg13g2" ] || { echo "the IHP SG13G2 kit is missing under PDK_ROOT"; exit 1; }
 	@mkdir -p $(HOME)/.xschem
@@ -29,9 +29,10 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* misses a symbol"; rm -f $@; exit 1; }
 
-# Draw dac7 in Magic, from build/layout so that the EXTBlock marker cell lands there too
+# Draw the cells in Magic, from build/layout so that the EXTBlock marker cells land there too
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/dac7.gds
+DRAWN := dac7 reflector
+layout: $(foreach cell,$(DRAWN),build/layout/$(cell).gds build/layout/$(cell).pex.spice)
 
 build/layout/%.gds: layout/%.tcl layout/prims.tcl layout/markers.tcl
 	@mkdir -p $(@D)
@@ -39,15 +40,21 @@ build/layout/%.gds: layout/%.tcl layout/prims.tcl layout/markers.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
 	@[ -s $@ ] || { echo "Magic wrote no $@"; exit 1; }
 
-# Render the dac7 picture in KLayout's batch mode, with the kit's layer colours
-layout-picture: doc/dac7_layout.png
+# Extract each drawn cell for the whole-circuit benches
+build/layout/%.pex.spice: build/layout/%.gds build/netlist/%.spice layout/extract.tcl
+	@rm -f $@
+	cd $(@D) && CELL=$* SCHEMATIC=$(CURDIR)/build/netlist/$*.spice magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl </dev/null
+	@grep -q '^\.subckt $* ' $@ || { echo "Magic wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-doc/dac7_layout.png: build/layout/dac7.gds
+# Render the layout pictures in KLayout's batch mode, with the kit's layer colours
+layout-picture: doc/dac7_layout.png doc/reflector_layout.png
+
+doc/%_layout.png: build/layout/%.gds
 	printf '%s\n' 'import klayout.lay as lay' 'view = lay.LayoutView()' 'view.load_layout(gds, True)' \
 	  'view.load_layer_props(lyp)' 'view.max_hier()' 'view.zoom_fit()' 'view.save_image(png, 900, 560)' \
-	  > build/layout/picture.py
+	  > build/layout/$*_picture.py
 	klayout -b -rd gds=$< -rd png=$@ -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
-	  -r build/layout/picture.py
+	  -r build/layout/$*_picture.py
 
 # Tcl suites and the calcore testbench, summed on the last line
 test: all build/rtl/calcore_tb.vvp

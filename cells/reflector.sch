@@ -8,20 +8,14 @@ N 200 -30 200 -140 {}
 N 200 30 200 120 {}
 N 340 -30 340 -160 {}
 N 340 30 340 100 {}
-N 480 -30 480 -160 {}
-N 480 30 480 100 {}
 N 620 -30 620 -160 {}
 N 620 30 620 140 {}
 N 760 -30 760 -180 {}
 N 760 30 760 100 {}
-N 900 -30 900 -180 {}
-N 900 30 900 100 {}
 N 1040 -30 1040 -200 {}
 N 1040 30 1040 160 {}
 N 1180 -30 1180 -220 {}
 N 1180 30 1180 180 {}
-N 1320 -30 1320 -220 {}
-N 1320 30 1320 100 {}
 N 1440 0 1420 0 {}
 N 1480 0 1500 0 {}
 N 1480 -30 1480 -100 {}
@@ -30,8 +24,6 @@ N 1480 30 1480 200 {}
 N 1500 0 1500 -100 {}
 N 1600 -30 1600 -240 {}
 N 1600 30 1600 220 {}
-N 1740 -30 1740 -240 {}
-N 1740 30 1740 100 {}
 N 1880 -30 1880 -200 {}
 N 1880 30 1880 240 {}
 N 2000 0 1980 0 {}
@@ -48,8 +40,6 @@ N 2180 30 2180 260 {}
 N 2200 0 2200 -100 {}
 N 2300 -30 2300 -280 {}
 N 2300 30 2300 220 {}
-N 2440 -30 2440 -280 {}
-N 2440 30 2440 100 {}
 N 2580 -30 2580 -200 {}
 N 2580 30 2580 280 {}
 N 2700 0 2680 0 {}
@@ -60,16 +50,10 @@ N 2740 30 2740 180 {}
 N 2760 0 2760 100 {}
 N 2860 -30 2860 -320 {}
 N 2860 30 2860 300 {}
-N 3000 -30 3000 -340 {}
-N 3000 30 3000 100 {}
 N 3140 -30 3140 -340 {}
 N 3140 30 3140 320 {}
-N 3280 -30 3280 -360 {}
-N 3280 30 3280 100 {}
 N 3420 -30 3420 -360 {}
 N 3420 30 3420 340 {}
-N 3560 -30 3560 -380 {}
-N 3560 30 3560 100 {}
 N 3700 -30 3700 -380 {}
 N 3700 30 3700 100 {}
 N 3840 -30 3840 -200 {}
@@ -100,8 +84,6 @@ N 4560 -30 4560 -400 {}
 N 4500 0 4500 -380 {}
 N 4560 30 4560 380 {}
 N 4580 0 4580 100 {}
-N 4680 -30 4680 -200 {}
-N 4680 30 4680 100 {}
 N 4800 0 4780 0 {}
 N 4840 0 4860 0 {}
 N 4840 -30 4840 -100 {}
@@ -110,8 +92,6 @@ N 4840 30 4840 400 {}
 N 4860 0 4860 -100 {}
 N 4960 -30 4960 -420 {}
 N 4960 30 4960 420 {}
-N 5100 -30 5100 -420 {}
-N 5100 30 5100 100 {}
 N 5240 -30 5240 -440 {}
 N 5240 30 5240 440 {}
 N 5360 0 5340 0 {}
@@ -128,8 +108,6 @@ N 5540 30 5540 460 {}
 N 5560 0 5560 -100 {}
 N 5660 -30 5660 -480 {}
 N 5660 30 5660 420 {}
-N 5800 -30 5800 -480 {}
-N 5800 30 5800 100 {}
 N 5940 -30 5940 -440 {}
 N 5940 30 5940 480 {}
 N 6060 0 6040 0 {}
@@ -140,16 +118,10 @@ N 6100 30 6100 180 {}
 N 6120 0 6120 100 {}
 N 6220 -30 6220 -520 {}
 N 6220 30 6220 500 {}
-N 6360 -30 6360 -540 {}
-N 6360 30 6360 100 {}
 N 6500 -30 6500 -540 {}
 N 6500 30 6500 520 {}
-N 6640 -30 6640 -560 {}
-N 6640 30 6640 100 {}
 N 6780 -30 6780 -560 {}
 N 6780 30 6780 540 {}
-N 6920 -30 6920 -580 {}
-N 6920 30 6920 100 {}
 N 7060 -30 7060 -580 {}
 N 7060 30 7060 100 {}
 N 7200 -30 7200 -440 {}
@@ -180,8 +152,6 @@ N 7920 -30 7920 -600 {}
 N 7860 0 7860 -580 {}
 N 7920 30 7920 380 {}
 N 7940 0 7940 100 {}
-N 8040 -30 8040 -440 {}
-N 8040 30 8040 100 {}
 N 8180 -30 8180 -620 {}
 N 8180 30 8180 100 {}
 N 8320 -30 8320 -620 {}
@@ -287,62 +257,47 @@ N 6100 180 9100 180 {lab=VS}
 N 9110 -640 9110 380 {}
 N 7920 380 9110 380 {lab=VSU}
 C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=Cblk model=cap_cmim w=51.59e-6 l=51.59e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 340 0 0 0 {name=Cg1 model=cap_cmim w=5.88e-6 l=5.88e-6 m=1 spiceprefix=X}
-C {devices/capa.sym} 480 0 0 0 {name=Cw1 m=1 value=4f footprint=1206 device="ceramic capacitor"}
-C {sg13g2_pr/cap_cmim.sym} 620 0 0 0 {name=Cm1 model=cap_cmim w=8.82e-6 l=8.82e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 760 0 0 0 {name=Cg3 model=cap_cmim w=8.12e-6 l=8.12e-6 m=1 spiceprefix=X}
-C {devices/capa.sym} 900 0 0 0 {name=Cw2 m=1 value=4f footprint=1206 device="ceramic capacitor"}
-C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=Cm2 model=cap_cmim w=8.82e-6 l=8.82e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 340 0 0 0 {name=Cg1 model=cap_cmim w=3.72e-6 l=3.72e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 620 0 0 0 {name=Cm1 model=cap_cmim w=9.45e-6 l=9.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 760 0 0 0 {name=Cg3 model=cap_cmim w=8.24e-6 l=8.24e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=Cm2 model=cap_cmim w=8.57e-6 l=8.57e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1180 0 0 0 {name=Riso w=4e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/capa.sym} 1320 0 0 0 {name=Cw3 m=1 value=4f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 0 0 0 {name=MPI0 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=RlI0 w=0.5e-6 l=59.731e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/capa.sym} 1740 0 0 0 {name=CwgI0 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/rppd.sym} 1880 0 0 0 {name=RsI0 w=6e-6 l=2.500e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2020 0 0 0 {name=MI0 l=0.13u w=27.5u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2160 0 0 0 {name=MPI1 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2300 0 0 0 {name=RlI1 w=0.5e-6 l=41.269e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/capa.sym} 2440 0 0 0 {name=CwgI1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/rppd.sym} 2580 0 0 0 {name=RsI1 w=8e-6 l=1.885e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2720 0 0 0 {name=MI1 l=0.13u w=40.0u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2860 0 0 0 {name=RbI0 w=0.5e-6 l=3.696e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/capa.sym} 3000 0 0 0 {name=CwgI3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/rppd.sym} 3140 0 0 0 {name=RbI1 w=0.5e-6 l=6.075e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/capa.sym} 3280 0 0 0 {name=CwgI4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/rppd.sym} 3420 0 0 0 {name=RbI2 w=0.5e-6 l=6.075e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/capa.sym} 3560 0 0 0 {name=CwgI5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/rppd.sym} 3700 0 0 0 {name=RbI3 w=0.5e-6 l=60.000e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 3840 0 0 0 {name=CcI model=cap_cmim w=58.0e-6 l=58.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3840 0 0 0 {name=CcI model=cap_cmim w=40.0e-6 l=40.0e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 3980 0 0 0 {name=RuI w=0.5e-6 l=38.192e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4120 0 0 0 {name=MI2 l=0.13u w=20.0u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4260 0 0 0 {name=MI3 l=0.13u w=40.0u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 0 0 0 {name=MI4 l=0.13u w=60.0u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4540 0 0 0 {name=MI5 l=0.13u w=150.0u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/capa.sym} 4680 0 0 0 {name=CwpI m=1 value=4f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4820 0 0 0 {name=MPQ0 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 4960 0 0 0 {name=RlQ0 w=0.5e-6 l=59.731e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/capa.sym} 5100 0 0 0 {name=CwgQ0 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/rppd.sym} 5240 0 0 0 {name=RsQ0 w=6e-6 l=2.500e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5380 0 0 0 {name=MQ0 l=0.13u w=27.5u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5520 0 0 0 {name=MPQ1 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 5660 0 0 0 {name=RlQ1 w=0.5e-6 l=41.269e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/capa.sym} 5800 0 0 0 {name=CwgQ1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/rppd.sym} 5940 0 0 0 {name=RsQ1 w=8e-6 l=1.885e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6080 0 0 0 {name=MQ1 l=0.13u w=40.0u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 6220 0 0 0 {name=RbQ0 w=0.5e-6 l=3.696e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/capa.sym} 6360 0 0 0 {name=CwgQ3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/rppd.sym} 6500 0 0 0 {name=RbQ1 w=0.5e-6 l=6.075e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/capa.sym} 6640 0 0 0 {name=CwgQ4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/rppd.sym} 6780 0 0 0 {name=RbQ2 w=0.5e-6 l=6.075e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/capa.sym} 6920 0 0 0 {name=CwgQ5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/rppd.sym} 7060 0 0 0 {name=RbQ3 w=0.5e-6 l=60.000e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 7200 0 0 0 {name=CcQ model=cap_cmim w=58.0e-6 l=58.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 7200 0 0 0 {name=CcQ model=cap_cmim w=40.0e-6 l=40.0e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 7340 0 0 0 {name=RuQ w=0.5e-6 l=38.192e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7480 0 0 0 {name=MQ2 l=0.13u w=20.0u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7620 0 0 0 {name=MQ3 l=0.13u w=40.0u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7760 0 0 0 {name=MQ4 l=0.13u w=60.0u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7900 0 0 0 {name=MQ5 l=0.13u w=220.0u ng=88 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/capa.sym} 8040 0 0 0 {name=CwpQ m=1 value=4f footprint=1206 device="ceramic capacitor"}
 C {sg13g2_pr/cap_cmim.sym} 8180 0 0 0 {name=CvI model=cap_cmim w=115.42e-6 l=115.42e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 8320 0 0 0 {name=CvQ model=cap_cmim w=115.42e-6 l=115.42e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 8460 0 0 0 {name=CvU model=cap_cmim w=115.42e-6 l=115.42e-6 m=1 spiceprefix=X}
@@ -360,62 +315,47 @@ C {devices/ipin.sym} 0 -120 0 0 {name=p10 lab=VBP}
 C {devices/iopin.sym} 0 -100 0 0 {name=p11 lab=VDD}
 C {devices/iopin.sym} 0 100 0 0 {name=p12 lab=VSS}
 T {DC block, 4 pF} 175 45 0 0 0.13 0.13 {}
-T {port 1 shunt} 315 45 0 0 0.13 0.13 {}
-T {wire load} 455 45 0 0 0.13 0.13 {}
-T {coupling, 1 to 3} 595 45 0 0 0.13 0.13 {}
-T {port 3 shunt} 735 45 0 0 0.13 0.13 {}
-T {wire load} 875 45 0 0 0.13 0.13 {}
-T {coupling, 2 to 4} 1015 45 0 0 0.13 0.13 {}
+T {port 1 shunt, less Cblk plate} 315 45 0 0 0.13 0.13 {}
+T {coupling 1 to 3, tuned as drawn} 595 45 0 0 0.13 0.13 {}
+T {port 3 shunt, tuned as drawn} 735 45 0 0 0.13 0.13 {}
+T {coupling 2 to 4, tuned as drawn} 1015 45 0 0 0.13 0.13 {}
 T {isolated port, 50 ohm} 1155 45 0 0 0.13 0.13 {}
-T {wire load} 1295 45 0 0 0.13 0.13 {}
 T {10 uA at 1.2 V} 1435 45 0 0 0.13 0.13 {}
 T {31.2k, offset 0.31 V} 1575 45 0 0 0.13 0.13 {}
-T {wire load} 1715 45 0 0 0.13 0.13 {}
 T {120 ohm ballast} 1855 45 0 0 0.13 0.13 {}
 T {11 fingers, off at code 0} 1995 45 0 0 0.13 0.13 {}
 T {10 uA at 1.2 V} 2135 45 0 0 0.13 0.13 {}
 T {21.6k, offset 0.22 V} 2275 45 0 0 0.13 0.13 {}
-T {wire load} 2415 45 0 0 0.13 0.13 {}
 T {70 ohm ballast} 2555 45 0 0 0.13 0.13 {}
 T {16 fingers, off at code 0} 2695 45 0 0 0.13 0.13 {}
 T {tap at 0.95 of the DAC} 2835 45 0 0 0.13 0.13 {}
-T {wire load} 2975 45 0 0 0.13 0.13 {}
 T {tap at 0.87 of the DAC} 3115 45 0 0 0.13 0.13 {}
-T {wire load} 3255 45 0 0 0.13 0.13 {}
 T {tap at 0.78 of the DAC} 3395 45 0 0 0.13 0.13 {}
-T {wire load} 3535 45 0 0 0.13 0.13 {}
 T {string foot} 3675 45 0 0 0.13 0.13 {}
-T {5 pF, DC block to VSU} 3815 45 0 0 0.13 0.13 {}
+T {2.4 pF DC block, small plate} 3815 45 0 0 0.13 0.13 {}
 T {20k, DC return} 3955 45 0 0 0.13 0.13 {}
 T {8 fingers, off at code 64} 4095 45 0 0 0.13 0.13 {}
 T {16 fingers, off at code 64} 4235 45 0 0 0.13 0.13 {}
 T {24 fingers, off at code 64} 4375 45 0 0 0.13 0.13 {}
 T {60 fingers, off at code 64} 4515 45 0 0 0.13 0.13 {}
-T {wire load} 4655 45 0 0 0.13 0.13 {}
 T {10 uA at 1.2 V} 4795 45 0 0 0.13 0.13 {}
 T {31.2k, offset 0.31 V} 4935 45 0 0 0.13 0.13 {}
-T {wire load} 5075 45 0 0 0.13 0.13 {}
 T {120 ohm ballast} 5215 45 0 0 0.13 0.13 {}
 T {11 fingers, off at code 0} 5355 45 0 0 0.13 0.13 {}
 T {10 uA at 1.2 V} 5495 45 0 0 0.13 0.13 {}
 T {21.6k, offset 0.22 V} 5635 45 0 0 0.13 0.13 {}
-T {wire load} 5775 45 0 0 0.13 0.13 {}
 T {70 ohm ballast} 5915 45 0 0 0.13 0.13 {}
 T {16 fingers, off at code 0} 6055 45 0 0 0.13 0.13 {}
 T {tap at 0.95 of the DAC} 6195 45 0 0 0.13 0.13 {}
-T {wire load} 6335 45 0 0 0.13 0.13 {}
 T {tap at 0.87 of the DAC} 6475 45 0 0 0.13 0.13 {}
-T {wire load} 6615 45 0 0 0.13 0.13 {}
 T {tap at 0.78 of the DAC} 6755 45 0 0 0.13 0.13 {}
-T {wire load} 6895 45 0 0 0.13 0.13 {}
 T {string foot} 7035 45 0 0 0.13 0.13 {}
-T {5 pF, DC block to VSU} 7175 45 0 0 0.13 0.13 {}
+T {2.4 pF DC block, small plate} 7175 45 0 0 0.13 0.13 {}
 T {20k, DC return} 7315 45 0 0 0.13 0.13 {}
 T {8 fingers, off at code 64} 7455 45 0 0 0.13 0.13 {}
 T {16 fingers, off at code 64} 7595 45 0 0 0.13 0.13 {}
 T {24 fingers, off at code 64} 7735 45 0 0 0.13 0.13 {}
 T {88 fingers, off at code 64} 7875 45 0 0 0.13 0.13 {}
-T {wire load} 8015 45 0 0 0.13 0.13 {}
 T {VS decoupling, 20 pF} 8155 45 0 0 0.13 0.13 {}
 T {VS decoupling, 20 pF} 8295 45 0 0 0.13 0.13 {}
 T {VSU decoupling, 20 pF} 8435 45 0 0 0.13 0.13 {}

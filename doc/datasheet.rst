@@ -279,43 +279,38 @@ models, which the simulator loads as compiled Verilog-A, and the calibration ben
 100 000 points at its 3.33 ps ceiling. The residual bench pays for the pattern walk that follows
 its local fits where the third map bends near its dead zones.
 
-Layout of dac7
---------------
+Layout
+------
 
-dac7 is drawn by layout/dac7.tcl, which paints its rectangles in Magic and writes
-build/layout/dac7.gds (`make layout`). The cell is 74.05 × 44.01 µm. The 24 unit rppd resistors
-(1 × 7.51 µm) stand in one row at a 3 µm pitch, with a dummy at each end. The two units of every
-2R leg sit mirrored about the row's centre, and the MSB and LSB legs sit third and fourth from
-the ends, not at them. Below the row, 19 metal3 tracks carry the ladder nets, and below those
-each bit has a 9 µm slice with its two inverters between a VSS rail and a VDD rail, both with tap
-rows. signoff/dac7.toml judges the cell alone: `signoff run signoff/dac7.toml` ends SIGNOFF PASS,
-with no DRC violation (antenna rules aside), an LVS match of 53 devices and 10 ports, and the
-extracted DAC settling to half an LSB in 0.71, 0.80 and 0.51 ns at tt, slow_cold and fast_hot
-after a 63 to 64 step into 2 kΩ and 200 fF. The planted fault that draws one unit twice and leaves
-another out is caught by LVS. The main configuration still simulates the schematic of dac7,
-because the extracted netlist gives every gate finger a PSP instance of its own and took the
-calibration bench past 36 CPU minutes a run, and a 15 fF wire load on each DAC's route to its
-gate network now sits in spice/canceller.spice.
+The reflector core and dac7 are drawn by one Magic Tcl script each, layout/reflector.tcl and
+layout/dac7.tcl, which paint their rectangles and write build/layout/CELL.gds (`make layout`).
+layout/extract.tcl then extracts each cell's capacitance and writes each run of parallel fingers
+as one instance with a multiplier, build/layout/CELL.pex.spice, which every bench of the main
+configuration simulates in place of the schematic. signoff/reflector.toml and signoff/dac7.toml
+judge the cells alone, each with DRC, LVS (of that extracted netlist too) and one row.
+
+The reflector is 363.7 × 218.7 µm. Its three decouplers (CvI, CvU and CvQ, each four 57.71 µm
+MIM units on one VSS bottom plate) fill the lower half. Above them lie the gate networks, a
+metal3 channel of nine tracks, and the two terminations mirrored about the centre line, each a row
+of segments over a VSS tap row, with CcI or CcQ above its shunt segments and the ballasts over the
+series segments. The hybrid's small capacitors, Riso and the DC block Cblk sit between them on the
+centre line, and REFL, THRU and QT leave at the top edge for the lumped inductors. The extraction
+holds 54 instances (12 nMOS, 4 pMOS, 19 rppd and 19 MIM units).
+
+The drawn reflector carries more capacitance on its RF nodes than its schematic did: 71 fF (I)
+and 83 fF (Q) on the shunt nodes, about half of it the coupling between the source and drain
+contact columns of the shunt fingers and the rest CcI's and CcQ's bottom plates, and 28 fF of
+Cblk's bottom plate on N1. Cg1 was cut to 3.72 µm to take the bottom plate, CcI and CcQ to 40 µm,
+and the shunt inductors to 330 and 260 pH, whose loss at a Q of 15 shrinks the code map, so the
+extracted reach stays below the schematic's.
+
+.. image:: reflector_layout.png
+
+dac7 is 74.05 × 44.01 µm. The 24 unit rppd resistors (1 × 7.51 µm) stand in one row at a 3 µm
+pitch, with a dummy at each end. The two units of every 2R leg sit mirrored about the row's
+centre, and the MSB and LSB legs sit third and fourth from the ends, not at them. Below the row,
+19 metal3 tracks carry the ladder nets, and below those each bit has a 9 µm slice with its two
+inverters between a VSS rail and a VDD rail, both with tap rows. The planted fault that draws one
+unit twice and leaves another out is caught by LVS.
 
 .. image:: dac7_layout.png
-
-The layout of dac7, drawn by `make layout-picture` in KLayout with the kit's layer colours.
-
-Planted faults
---------------
-
-Two of the four planted faults are built. Each is a patch in tests/faults whose first lines say
-that it is a deliberate test bug, and signoff applies it to a copy of the project. fault-layout
-draws one unit of dac7 twice and leaves another out, and the LVS of signoff/dac7.toml catches it.
-fault-circuit enters the LNA's input inductor ten times too large, and the S11 row of
-signoff/lna.toml, the lna_stability bench at tt alone, catches it. A fault aimed at the reflector's
-step cannot be caught while that row is missed, and signoff reruns a configuration's whole
-specification on a clean copy for each fault, which for the main configuration would double CI,
-so the short configuration carries it.
-
-Not built yet
--------------
-
-The real-number model of the calibration loop, the logic bench around it and the Icarus reset
-test, the OpenROAD flow of the engine, the drawn and extracted reflector, and two of the four
-planted faults are not built yet, and signoff/pending lists each of them.

@@ -254,6 +254,20 @@ Gate settling of the third map
    63 to 64 step takes 0.3 to 2.0 ns. A lower-impedance DAC or a level shift of its own for each
    gate is the lever.
 
+Chain settling at a quarter of the gate drive's impedance
+   The strings, level resistors and level currents were scaled alone first. At a fifth of their
+   impedance the DAC's 2 kΩ divided against the smaller string, GI moved by +130 mV at code 0 and
+   -105 mV at code 127, and a whole-circuit deck with static codes in place of the engine still
+   took 4.04 ns at tt. Scaling dac7 with them (0.5 kΩ units 4 µm wide, every switch four times as
+   wide, which holds its DNL at -0.24) keeps every gate level within 1 mV. The level sources
+   became 16/0.5 µm with refbias's mirror at the same length, and Cbp grew to 5.4 pF, because the
+   level sources' drains kicked VBP when they stepped. On the schematics the calibration bench
+   then settled in 3.08, 3.40 and 2.72 ns (tt, slow_cold, fast_hot), and the reach fell to 0.275,
+   0.275 and 0.264, because dac7's lower resistance damps the gates of a termination at code 0,
+   which still swing at 24 GHz. At a third of the impedance the loss is a third smaller, but the
+   chain takes 3.83 ns at slow_cold. The change is not taken yet, because dac7 and the gate
+   networks would have to be drawn again, so chain_settling stays at 4.56 ns.
+
 Calibration engine and comparators
 ----------------------------------
 
@@ -356,3 +370,45 @@ Singular matrix in a mismatch sample
 Step ceiling of the axis deck
    Two variables of the axis-angle deck shared a name, which set its step ceiling to 6 s, and the
    run stopped with a time step too small. The variable was renamed.
+
+Extracted dac7 in the whole circuit
+   Magic's extraction gives every gate finger a PSP instance of its own, 147 instances against
+   the schematic's 53, and with it the calibration bench ran past 36 CPU minutes. layout/extract.tcl
+   now writes each run of parallel fingers as one instance with a multiplier. Split back into
+   single fingers the netlist settles exactly as before (0.922 ns in the dac7 bench both ways).
+   Its first netlist kept the capacitance of the rppd bodies, nodes that touch no device, and the
+   operating point of the residual bench was singular at one of them. Those capacitors are
+   dropped. It also left the kit's wrapper at its default pre_layout of 1, and the DAC settled in
+   0.92 ns against the 0.71 ns of signoff's own extraction. With every MOS marked pre_layout=0,
+   as signoff's extraction writes it, the two agree within 0.02 ns at every corner.
+
+Parasitics of the drawn reflector
+   With the extracted reflector in place of its schematic, the reach bench gave 0.051 instead of
+   0.277 at tt and a centre of 0.175 instead of 0.108. A small-signal map of eleven codes showed
+   that the devices alone follow the schematic within 0.03 and that the parasitic capacitance
+   does the damage. Each shunt node carried 87 fF (I) and 99 fF (Q). Of that, 39 and 49 fF to
+   VSU are the coupling between the source and drain contact columns of the shunt fingers, about
+   0.35 fF a finger, and 38 fF to the substrate come mostly from the bottom plates of CcI and
+   CcQ. Cblk's bottom plate put 28.6 fF on N1.
+
+   CcI and CcQ were cut from 58 to 40 µm (5 to 2.4 pF), which leaves 71 and 83 fF on the shunt
+   nodes. Cg1 went from 5.88 to 3.72 µm to take Cblk's bottom plate, Cm1, Cg3 and Cm2 were set on
+   the extraction to 9.45, 8.24 and 8.57 µm, and the shunt inductors went from 1100 and 550 pH to
+   330 and 260 pH. The extracted reflector then reaches 0.251 at tt. The shunt inductors can only
+   tune the extra capacitance out at a lower inductance, whose loss at a Q of 15 shrinks the map,
+   and the finger coupling comes with the contacted pitch, so the reach stays below the
+   schematic's, and the residual bench finds no code for the antenna phases 90, 135 and 180.
+   A set with Cg3 at 9.00 µm and Cg1 at 3.30 µm raised the reflection at code 127 by about 0.04
+   and reached 0.007 less, and was not taken.
+
+Local fit on the edge of the code square
+   With the drawn reflector the fit of phase 135 was clamped at I code 127, so every code of its
+   cell had the same I code, and the bench stopped on a singular fit. A cell with one code on
+   either axis now takes every code that the phase has measured.
+
+Operating points solved by source stepping
+   With the extracted cells every operating point of the residual bench needs gmin stepping, and
+   in mismatch sample 2 one needed source stepping. ngspice wrote its note about a hundred lines
+   later, among the resistor model's debug lines, so the bench took the run as failed. It now
+   looks for a completed stepping anywhere after the warning, up to an aborted analysis.
+

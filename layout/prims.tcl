@@ -96,3 +96,45 @@ proc range {count} {
     for {set index 0} {$index < $count} {incr index} { lappend values $index }
     return $values
 }
+
+# Stack the vias from metal bottom to metal top over a rectangle, each cut layer with metal
+# pads around it. Magic fills the rectangle with as many cuts as fit.
+proc stack {x0 y0 x1 y1 bottom top} {
+    for {set level $bottom} {$level <= $top} {incr level} {
+        set pad [expr {$level == 6 ? 0.5 : 0.1}]
+        rect metal$level [expr {$x0 - $pad}] [expr {$y0 - $pad}] [expr {$x1 + $pad}] [expr {$y1 + $pad}]
+    }
+    for {set level $bottom} {$level < $top} {incr level} {
+        rect via$level $x0 $y0 $x1 $y1
+    }
+}
+
+# MIM capacitor of w by l with its lower left corner at x y, the bottom plate on metal5
+# and the top plate on metal6
+proc cmim {x y w l} {
+    rect metal5 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + $w + 0.6}] [expr {$y + $l + 0.6}]
+    rect mimcap $x $y [expr {$x + $w}] [expr {$y + $l}]
+    rect mimcapcontact [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $w - 0.2}] [expr {$y + $l - 0.2}]
+    rect metal6 [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $w - 0.2}] [expr {$y + $l - 0.2}]
+}
+
+# Horizontal rppd of width w and body length l centred on y, body from x to x + l, with its
+# EXTBlock marker cell. Returns the x of the left and right contacts.
+proc rppd_across {x y w l marker} {
+    set y0 [expr {$y - $w/2.0}]
+    set y1 [expr {$y + $w/2.0}]
+    rect rppd $x $y0 [expr {$x + $l}] $y1
+    rect poly [expr {$x - 0.43}] $y0 $x $y1
+    rect poly [expr {$x + $l}] $y0 [expr {$x + $l + 0.43}] $y1
+    set left [expr {$x - 0.28}]
+    set right [expr {$x + $l + 0.28}]
+    foreach cx [list $left $right] {
+        rect pc [expr {$cx - 0.08}] [expr {$y0 + 0.07}] [expr {$cx + 0.08}] [expr {$y1 - 0.07}]
+        rect metal1 [expr {$cx - 0.15}] [expr {$y0 + 0.02}] [expr {$cx + 0.15}] [expr {$y1 - 0.02}]
+    }
+    set corner [grid [expr {$x - 0.43 - 0.18}]]
+    set base [grid [expr {$y0 - 0.18}]]
+    box $corner $base $corner $base
+    getcell $marker
+    return [list $left $right]
+}

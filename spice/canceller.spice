@@ -16,7 +16,8 @@ Xhybrid N1 THRU CPL ISO ind_coupled l=419p k=0.711
 * 45 degree line to the Q termination
 Xline CPL QT ind_q15 l=296p
 
-* Shunt inductors tune out the termination capacitance beyond the port's; they return to VS, so no DC flows
-Xtunei THRU VS ind_q15 l=1100p
-Xtuneq QT VS ind_q15 l=550p
+* Shunt inductors tune out the drawn termination's capacitance beyond the port's, which includes
+* the shunt fingers' drain-to-source coupling. They return to VS, so no DC flows.
+Xtunei THRU VS ind_q15 l=330p
+Xtuneq QT VS ind_q15 l=260p
 .ends canceller

@@ -117,6 +117,14 @@ test log-recovered {a singular matrix that gmin stepping then solved does not vo
     measure::log_failure "vdd#branch -0.00056\n\nWarning: singular matrix:  check node x.half5\n\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
 } -result {}
 
+test log-recovered-late {a singular matrix solved by source stepping, noted among debug lines, does not void the run} -body {
+    measure::log_failure "Warning: singular matrix:  check node x.a_5000_6494#\n\nNote: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n\nNo. of Data Rows : 372\nOSDI(debug) n.x39.nr1: WARNING: V(i1,c) voltage is greater than specified by vmax\nOSDI(debug) n.x40.nr1: WARNING: V(i2,c) voltage is greater than specified by vmax\nOSDI(debug) n.x41.nr1: WARNING: V(i1,c) voltage is greater than specified by vmax\nOSDI(debug) n.x42.nr1: WARNING: V(i2,c) voltage is greater than specified by vmax\nWarning: True gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed"
+} -result {}
+
+test log-singular-aborted {a singular matrix whose analysis is aborted voids the run, whatever stepping follows later} -body {
+    measure::log_failure "Warning: singular matrix:  check node x.half5\ntran simulation(s) aborted\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed"
+} -result {Warning: singular matrix:  check node x.half5}
+
 test log-singular {a singular matrix with no stepping after it voids the run} -body {
     measure::log_failure "Warning: singular matrix:  check node x.half5\n\ntran simulation(s) aborted\nNo. of Data Rows : 12"
 } -result {Warning: singular matrix:  check node x.half5}

@@ -145,7 +145,9 @@ proc measure::travel {codes start} {
 # First line of an ngspice log that voids the run, or an empty string
 #
 # A singular matrix at an operating point counts only when no gmin or source stepping
-# completed after it, because ngspice then solves the point by stepping and says so.
+# completed after it before an analysis was aborted, because ngspice then solves the point by
+# stepping and says so. The search is not bounded to the next lines, because ngspice writes its
+# stepping notes on stderr, which lands out of order among the model's debug lines.
 proc measure::log_failure {text} {
     set lines [split $text \n]
     set count [llength $lines]
@@ -156,9 +158,13 @@ proc measure::log_failure {text} {
         }
         if {[string match "*singular matrix*" $line]} {
             set recovered 0
-            foreach next [lrange $lines [expr {$index + 1}] [expr {$index + 4}]] {
+            foreach next [lrange $lines [expr {$index + 1}] end] {
+                if {[regexp {aborted} $next]} {
+                    break
+                }
                 if {[regexp {stepping completed} $next]} {
                     set recovered 1
+                    break
                 }
             }
             if {!$recovered} {

@@ -22,7 +22,7 @@ set record 1.2e-9
 set settled 0.9e-9
 
 # Take the same trapezoidal step ceiling in every deck, because the board's null moves with it
-set ceiling 2.5p
+set ceiling 3.33p
 
 # Stride of the two centre lines and the bound on refinement rounds
 set stride 8
@@ -331,13 +331,17 @@ proc axis_error {codes} {
 }
 
 # Codes of the phase's table entries near a point, for a local fit
+#
+# Take every entry when the near ones hold one code on either axis, as on the edge of the code
+# square, where the cells of a clamped point have no slope along that axis.
 proc local {codes point} {
     lassign $point ci cq
     set near [lmap entry $codes {
         if {abs([lindex $entry 0] - $ci) > 3 || abs([lindex $entry 1] - $cq) > 3} continue
         set entry
     }]
-    if {[llength $near] < 3} {
+    if {[llength $near] < 3 || [llength [lsort -unique [lmap entry $near {lindex $entry 0}]]] < 2
+            || [llength [lsort -unique [lmap entry $near {lindex $entry 1}]]] < 2} {
         set near $codes
     }
     return [lmap codes $near {entry $codes}]

@@ -75,8 +75,9 @@ passes the tests:
     make signoff
     make test
 
-`make` builds the xschem netlists of the leaf cells into build/netlist and the Icarus image of the
-calibration engine into build/rtl. `make test` runs the Tcl suites (phasor fit, time-domain
+`make` builds the xschem netlists of the leaf cells into build/netlist, the Icarus image of the
+calibration engine into build/rtl, and the GDS and extracted netlists of the two drawn cells,
+dac7 and the reflector, into build/layout (Magic). `make test` runs the Tcl suites (phasor fit, time-domain
 measurements, figures, code search) and the engine's self-checking testbench, and ends with a line
 `N passed, N failed`. Test cases that fail and are kept in are listed in tests/known_misses and
 do not fail the run.
@@ -85,7 +86,7 @@ The project needs `signoff`, the sign-off command installed on this machine. It 
 at the typical, slow and fast corners and judges each figure against the specification's limits.
 Only a run that ends in `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every
 failing item listed, with its reason, in signoff/pending. It also needs ngspice with XSPICE and
-d_cosim, xschem, Icarus Verilog and Tcl with tcllib. .ci/run installs the Debian packages and
+d_cosim, xschem, Magic, Icarus Verilog and Tcl with tcllib, and KLayout for the layout pictures. .ci/run installs the Debian packages and
 checks the rest.
 
 ## Files
@@ -97,8 +98,8 @@ checks the rest.
 | benches | ngspice decks, their Tcl post scripts, and the board models (transmitter, coupler, antenna, LO, clock) |
 | rtl | the calibration engine and its d_cosim wrapper |
 | tools | the phasor fit, the time-domain measurements, the code search and the residual bench |
-| signoff | the main configuration, the analog configuration of dac7, the short LNA configuration that carries a planted fault, the locked limits copy and the pending list |
+| signoff | the main configuration, the analog configurations of dac7 and the reflector, the short LNA configuration that carries a planted fault, the locked limits copy and the pending list |
 | crossed | the configuration of the crossed corners, run outside CI by `make crossed` |
-| layout | the Magic Tcl drawing script of dac7 and its primitives |
+| layout | the Magic Tcl drawing scripts of dac7 and the reflector, their primitives, and the extraction script that merges parallel fingers |
 | tests | Tcl suites, the engine's testbench, tests/cases, the planted faults and the known misses |
 | doc | datasheet, design review, failure notes, and the plots with their generator |
