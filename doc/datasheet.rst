@@ -54,9 +54,10 @@ Pins
 Application conditions
 ----------------------
 
-The board coupler must isolate at least 40 dB at 24.125 GHz, because the reflector's reach of 0.28
+The board coupler must isolate at least 40 dB at 24.125 GHz, because a reflector reach of 0.28
 covers the antenna's 0.251 and a coupler leakage of at most 0.021 referred to the reflector. The
-antenna must have a return loss of 12 dB or better. Release RST_N once the supplies are up. The
+drawn reflector reaches only 0.248 to 0.254 today, so some antenna phases are not cancelled (see
+Results). The antenna must have a return loss of 12 dB or better. Release RST_N once the supplies are up. The
 engine waits for BIAS_OK from the bias cell, so an early release is safe, and the 32-cycle figure
 counts from the later of the two.
 
@@ -75,11 +76,11 @@ rising and a falling edge.
 Results
 -------
 
-All figures here are from the schematic, in `signoff sim signoff/sutleakcal.toml BENCH` runs of
-every bench at the corners tt (1.2 V, 1.8 V, 27 °C), slow_cold (ss, 1.14 V, 1.71 V, -10 °C) and
-fast_hot (ff, 1.26 V, 1.89 V, 85 °C), made on the tree of commit 720da2c. The sign-off run that
-.ci/run made on a clean clone of that commit gave the same figures for every row. README.md holds the table of rows. The figures behind
-it, block by block, follow.
+All figures here come from the sign-off run that .ci/run made on a clean clone of commit 6389299,
+at the corners tt (1.2 V, 1.8 V, 27 °C), slow_cold (ss, 1.14 V, 1.71 V, -10 °C) and fast_hot (ff,
+1.26 V, 1.89 V, 85 °C). The reflector and both DACs are simulated from their extracted layouts, the
+receiver, comparators and bias cells from their schematics. README.md holds the table of rows. The
+figures behind it, block by block, follow.
 
 .. list-table::
    :header-rows: 1
@@ -117,7 +118,7 @@ it, block by block, follow.
    * - bias
      - start-up, BIAS_OK after the ramp
      - 202 ns, 504 ns
-     - 357 ns, 823 ns
+     - 356 ns, 823 ns
      - 129 ns, 310 ns
    * - strongarm
      - decision for 1 mV
@@ -126,40 +127,39 @@ it, block by block, follow.
      - 0.60 ns
    * - reflector
      - reach, step, \|Γin(64,64)\|
-     - 0.278, 0.0087, 0.108
-     - 0.274, 0.0090, 0.135
-     - 0.269, 0.0085, 0.090
+     - 0.251, 0.0081, 0.114
+     - 0.248, 0.0085, 0.139
+     - 0.254, 0.0076, 0.096
    * - reflector
      - change from -20 to 0 dBm, worst of five codes
-     - 0.11 dB, 0.95°
-     - 0.12 dB, 1.06°
-     - 0.11 dB, 1.08°
+     - 0.075 dB, 0.70°
+     - 0.084 dB, 1.08°
+     - 0.075 dB, 0.58°
    * - canceller
      - residual at eight phases, axis angle
-     - 35.8 dB, 5.2°
-     - 35.1 dB, 19.5°
-     - 36.7 dB, 20.0°
+     - 17.8 dB, 5.8°
+     - 17.3 dB, 18.0°
+     - 18.5 dB, 20.9°
 
-Γin(64,64) is (-0.104, -0.031) at tt, (-0.130, -0.040) at slow_cold and (-0.088, -0.018) at
-fast_hot. Against tt the reflector's I axis turns by -9.0° and +8.4° at slow_cold and fast_hot,
-and its Q axis by -11.6° and +11.8°, which stays inside its ±12°. Over the eight fixed-seed
-mismatch samples at tt the residual at eight phases is 35.4 to 39.2 dB (sign-off run), and in
-seven of them the table and the circuit agree within 0.0003 (`signoff sim` runs). The eighth's own
-run had stopped on a singular-matrix warning at an operating point that gmin stepping then
-solved, which the bench now accepts. The supply power
-at tt is 23.9 mW (VCC 12.9 mA, VDD 0.58 mA) with the engine held in reset.
+Over the eight fixed-seed mismatch samples at tt the residual at eight phases is 17.1 to 18.3 dB.
+In every run the targets of the antenna phases 90, 135 and 180 lie outside the drawn reflector's
+code square (0.032, 0.036 and 0.017 from the nearest code at tt), and the other five phases are
+cancelled. The supply power at tt is 24.0 mW with the engine held in reset. The LO phase of the
+benches was realigned to the drawn reflector at tt (27° against 44° before), which puts the axis
+angle at 5.8° there.
 
 The calibration bench runs the whole circuit with the engine in Icarus through d_cosim, with the
-board coupler of 40 dB isolation and the antenna at 194°, where the target lies farthest from
-Γin(64,64) at tt. RST_N is released 5 ns after the start, with the bias already up. At tt the I
-code moves +52 from 64 over a path of 118 codes and the Q code +23 over 153, LOCKED rises 28
-cycles after the release at (116,87), and the residual over the last 20 ns is 23.3 dB below the
-uncancelled wave. At slow_cold it locks in 26 cycles with 23.2 dB, and at fast_hot in 26 cycles
-at (111,75) with 22.0 dB. After the search the two sign loops circle their target by about 3
-codes on each axis, and the per-axis holds freeze the codes where the circle happens to be, 2
-codes off, which at 0.0087 a code leaves about 23 dB. The comparator input settles to 1 % in
-4.56 ns after the first I code change at tt, 4.55 ns at slow_cold and 4.54 ns at fast_hot,
-because the reflector's upper segments take 5.6 to 9.0 ns at their gates after a large step.
+board coupler of 40 dB isolation and the antenna at 205°, where the target lies farthest from the
+drawn reflector's Γin(64,64) at tt. RST_N is released 5 ns after the start, with the bias already
+up, and the record ends 32 cycles later. At tt the I code moves +45 from 64 over a path of 113
+codes and the Q code +31 over 137, and LOCKED is still low at the end of the record at (108,95),
+with the residual over the last 20 ns 16.3 dB below the uncancelled wave. At slow_cold LOCKED rises
+after 29 cycles at (113,105) with 19.6 dB, and at fast_hot it stays low at (116,98) with 15.8 dB.
+After the search the two sign loops circle their target, and the per-axis holds freeze the codes
+several codes off or are not both taken. On the schematic before the layout, at 194°, the engine
+locked in 26 to 28 cycles with 22.0 to 23.3 dB. The comparator input settles to 1 % in 4.58 ns
+after the first I code change at tt and 4.56 ns at slow_cold and fast_hot, because the reflector's
+upper segments take 5.6 to 9.0 ns at their gates after a large step.
 
 .. image:: calibration.png
 
@@ -220,10 +220,15 @@ own AC decks), while the whole receiver turns by 13.8° at most. signoff/pending
 Bench CPU time
 --------------
 
-Each figure is the user CPU time of `signoff sim signoff/sutleakcal.toml BENCH` over all of the
-bench's runs, measured with /usr/bin/time on an eight-core machine that ran other simulations at
-the same time, so the figures are somewhat high. The residual figure is the sum that the bench
-prints for ngspice over its eleven runs, three corners and eight samples.
+The whole of .ci/run on a clean clone of commit 6389299, with an empty HOME, took 147.0 CPU
+minutes of user time and 1.0 of system time, in 23 minutes 55 s on eight cores, against the 180
+CPU minutes allowed. The table gives each bench's share. The residual figure is the CPU that the
+bench itself summed for ngspice over its eleven runs in that CI run. The calibration figure is a
+`signoff sim` run of its own at tt on the same tree, and the other benches' figures are
+`signoff sim` runs of commit 720da2c, whose decks have not changed since. Both kinds of run were
+measured with /usr/bin/time on an eight-core machine that ran other simulations at the same time,
+so they are somewhat high, and the calibration bench's share of the CI run is what is left, about
+21 CPU minutes a run.
 
 .. list-table::
    :header-rows: 1
@@ -234,11 +239,11 @@ prints for ngspice over its eleven runs, three corners and eight samples.
      - Budget
    * - calibration
      - 3
-     - 68 min 28 s (22 min 49 s a run)
+     - 23 min 47 s a run at tt
      - 20 min a run
    * - residual
      - 11
-     - 57 min 49 s over the ten runs that finished (5 min 47 s a run)
+     - 53 min 10 s (4 min 50 s a run)
      - 5 min a run
    * - p1db
      - 3
@@ -265,19 +270,12 @@ prints for ngspice over its eleven runs, three corners and eight samples.
      - 1 min 10 s
      -
 
-With the eleventh residual run counted at the same rate, that is about 160 CPU minutes for the
-sign-off run, against the 180 that the whole of .ci/run may take. The whole of .ci/run on a clean
-clone of commit 720da2c, with an empty HOME, took 178.0 CPU minutes of user time and 1.2 of
-system time, in 29 minutes 22 s on eight cores. That is within the limit by less than a minute,
-so the residual bench has since skipped its axis deck in the eight mismatch samples, whose rows
-judge the residual alone, which saves about 5 CPU minutes. The whole of .ci/run on a clean clone
-of commit 7aa4646 still took 191.4 CPU minutes of user time and 1.4 of system time, in 33 minutes
-7 s, over the limit, with all three calibration runs between 26 and 31 CPU minutes.
-
-The whole circuit costs about 4 ms of CPU for each time point, most of it in the PSP and resistor
-models, which the simulator loads as compiled Verilog-A, and the calibration bench takes about
-100 000 points at its 3.33 ps ceiling. The residual bench pays for the pattern walk that follows
-its local fits where the third map bends near its dead zones.
+The calibration bench takes trapezoidal steps at a 4 ps ceiling, ten points a carrier period,
+over 325 ns, about 81 000 time points at about 17 ms of CPU each, most of it in the PSP and
+resistor models, which the simulator loads as compiled Verilog-A. The residual bench takes a
+3.33 ps ceiling in every deck. Both drawn cells are simulated from extractions whose parallel
+fingers are merged into one instance each, because with one instance a finger the calibration
+bench ran past 36 CPU minutes a run.
 
 Layout
 ------

@@ -168,9 +168,10 @@ line of R6.
      - high
      - Run at the phase that the model finds slowest, and until the model exists at the phase
        whose target lies farthest from Γin(64,64) at tt. Print how far each axis travelled.
-     - The calibration bench runs at an antenna phase of 194°, where the target lies farthest from
-       Γin(64,64) = (-0.104, -0.031) at tt, and prints how far each axis travelled: at tt the I code moved +52 over a path of 118
-       codes and the Q code +23 over 153 (calibration bench).
+     - The calibration bench runs at an antenna phase of 205°, where the target lies farthest from
+       the drawn reflector's Γin(64,64) = (-0.093, -0.054) at tt, and prints how far each axis
+       travelled: at tt the I code moved +45 over a path of 113 codes and the Q code +31 over 137
+       (calibration bench in the sign-off run of commit 6389299, extracted reflector and dac7).
    * - R16
      - ngspice draws mismatch in the order in which instances expand, so the residual bench's code
        table (canceller alone) and its leakage runs (receiver first) gave the canceller different
