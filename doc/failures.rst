@@ -412,3 +412,11 @@ Operating points solved by source stepping
    later, among the resistor model's debug lines, so the bench took the run as failed. It now
    looks for a completed stepping anywhere after the warning, up to an aborted analysis.
 
+Calibration at the drawn reflector's farthest phase
+   With the drawn reflector the target farthest from Γin(64,64) moved from 194° to 205°, and the
+   calibration bench runs there. LOCKED was still low at the end of the 32-cycle record at tt and
+   fast_hot, with the codes 4 to 6 codes off and the residual at 15.8 to 16.3 dB, and rose after
+   29 cycles at slow_cold. At 194° the same tree locks at tt in 29 cycles with 22.7 dB. The sign
+   loops circle the target, and the per-axis holds are either taken off target or not both taken,
+   which is the engine's fault of design review R23 and R24. Its rework is the fix.
+

@@ -65,19 +65,13 @@ dict for {net points} $taps {
     if {$net eq "OUT"} { set right [expr {$width + 1.0}] }
     lappend spans [list $net [tcl::mathfunc::min {*}$xs] $right]
 }
-set ends {}
-set track [dict create]
-foreach span [lsort -real -index 1 $spans] {
-    lassign $span net left right
-    set chosen [llength $ends]
-    foreach end $ends index [range [llength $ends]] {
-        if {$end + 0.6 < $left} { set chosen $index; break }
-    }
-    if {$chosen == [llength $ends]} { lappend ends $right } else { lset ends $chosen $right }
-    dict set track $net [list [expr {$track_y0 + $chosen*$track_pitch}] $left $right]
-}
-set row_y [expr {$track_y0 + ([llength $ends] - 1)*$track_pitch + 1.5}]
-puts "dac7: [dict size $track] nets on [llength $ends] tracks"
+lassign [pack_tracks $spans 0.6] chosen tracks
+set track [dict map {net slot} $chosen {
+    lassign $slot index left right
+    list [expr {$track_y0 + $index*$track_pitch}] $left $right
+}]
+set row_y [expr {$track_y0 + ($tracks - 1)*$track_pitch + 1.5}]
+puts "dac7: [dict size $track] nets on $tracks tracks"
 
 # Draw the ladder row
 set contacts [dict create]

@@ -138,3 +138,21 @@ proc rppd_across {x y w l marker} {
     getcell $marker
     return [list $left $right]
 }
+
+# Pack spans {net left right} onto tracks, left end first, keeping a gap between the spans of one
+# track. Returns the track of each net and the number of tracks.
+proc pack_tracks {spans gap} {
+    set ends {}
+    set chosen [dict create]
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net left right
+        set index [llength $ends]
+        foreach end $ends slot [range [llength $ends]] {
+            if {$end + $gap < $left} { set index $slot; break }
+        }
+        if {$index == [llength $ends]} { lappend ends $right } else { lset ends $index $right }
+        dict set chosen $net [list $index $left $right]
+    }
+    return [list $chosen [llength $ends]]
+}
+

@@ -412,20 +412,14 @@ dict for {net points} $taps {
     set xs [lmap point $points {lindex $point 0}]
     lappend spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
 }
-set ends {}
-set track [dict create]
-foreach span [lsort -real -index 1 $spans] {
-    lassign $span net left right
-    set chosen [llength $ends]
-    foreach end $ends index [range [llength $ends]] {
-        if {$end + 1.0 < $left} { set chosen $index; break }
-    }
-    if {$chosen == [llength $ends]} { lappend ends $right } else { lset ends $chosen $right }
-    dict set track $net [list [expr {$row_y - 3.0 - $chosen*$track_pitch}] $left $right]
-}
-puts "reflector: [dict size $track] nets on [llength $ends] tracks"
+lassign [pack_tracks $spans 1.0] chosen tracks
+set track [dict map {net slot} $chosen {
+    lassign $slot index left right
+    list [expr {$row_y - 3.0 - $index*$track_pitch}] $left $right
+}]
+puts "reflector: [dict size $track] nets on $tracks tracks"
 set room [expr {int(($row_y - 3.0 - ($lane_y0 + 1.5))/$track_pitch) + 1}]
-if {[llength $ends] > $room} { error "the channel holds $room tracks" }
+if {$tracks > $room} { error "the channel holds $room tracks" }
 
 # Refuse two metal2 stubs of different nets that would touch
 set stubs {}
