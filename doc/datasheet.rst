@@ -224,7 +224,8 @@ The whole of .ci/run on a clean clone of commit 6389299, with an empty HOME, too
 minutes of user time and 1.0 of system time, in 23 minutes 55 s on eight cores, against the 180
 CPU minutes allowed. A clean-clone run of commit 4311294, which changes only documents and the
 pending list, took 152.5 and 1.1 CPU minutes in 27 minutes 55 s, while a calibration run of its
-own shared the machine. The table gives each bench's share. The residual figure is the CPU that the
+own shared the machine, and one of commit d5b06e1, whose layout scripts give the same extracted
+netlists, took 158.5 and 1.1 CPU minutes in 25 minutes 41 s. The table gives each bench's share. The residual figure is the CPU that the
 bench itself summed for ngspice over its eleven runs in that CI run. The calibration figure is a
 `signoff sim` run of its own at tt on the same tree, and the other benches' figures are
 `signoff sim` runs of commit 720da2c, whose decks have not changed since. Both kinds of run were
