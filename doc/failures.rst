@@ -420,3 +420,14 @@ Calibration at the drawn reflector's farthest phase
    loops circle the target, and the per-axis holds are either taken off target or not both taken,
    which is the engine's fault of design review R23 and R24. Its rework is the fix.
 
+Drawing the reflector
+   The first cuts of layout/reflector.tcl failed DRC or LVS in these ways, each mended in the
+   script: VS and VSU shorted where their source buses overlapped in the 1.2 µm gap between MI2
+   and MI1, so each bus now extends at its outer end only; the pMOS source columns stopped 0.1 µm
+   short of the n-tap rail, which left four sources open, so they now reach it; metal1 gate bars
+   ended on the centre of their end contacts (M1.c1), so they extend 0.15 µm further; a via3 sat
+   at the end of the VSS metal4 riser (M4.c1), so the riser extends 0.3 µm; lengths such as
+   41.269 µm lay off the 5 nm grid (Rppd.d and the EXTBlock markers), so every length is snapped
+   before drawing; two GI stubs on metal2 came 0.46 µm apart (M2.b), so the stub check covers one
+   net too; the N1 strips on TopMetal1 came 1.0 µm from Cblk's top plate (TM1.b), so Cblk moved up.
+
