@@ -1,5 +1,5 @@
 calibration of the whole circuit with its engine
-.param antenna_phase=205
+.param antenna_phase=214
 
 .include "$ROOT/spice/receiver.spice"
 .include "$ROOT/spice/canceller.spice"

@@ -24,13 +24,13 @@ N 1480 30 1480 200 {}
 N 1500 0 1500 -100 {}
 N 1600 -30 1600 -240 {}
 N 1600 30 1600 220 {}
-N 1880 -30 1880 -200 {}
-N 1880 30 1880 240 {}
+N 1880 -30 1880 -260 {}
+N 1880 30 1880 180 {}
 N 2000 0 1980 0 {}
 N 2040 0 2060 0 {}
-N 2040 -30 2040 -260 {}
+N 2040 -30 2040 -200 {}
 N 1980 0 1980 -240 {}
-N 2040 30 2040 180 {}
+N 2040 30 2040 240 {}
 N 2060 0 2060 100 {}
 N 2140 0 2120 0 {}
 N 2180 0 2200 0 {}
@@ -40,13 +40,13 @@ N 2180 30 2180 260 {}
 N 2200 0 2200 -100 {}
 N 2300 -30 2300 -280 {}
 N 2300 30 2300 220 {}
-N 2580 -30 2580 -200 {}
-N 2580 30 2580 280 {}
+N 2580 -30 2580 -300 {}
+N 2580 30 2580 180 {}
 N 2700 0 2680 0 {}
 N 2740 0 2760 0 {}
-N 2740 -30 2740 -300 {}
+N 2740 -30 2740 -200 {}
 N 2680 0 2680 -280 {}
-N 2740 30 2740 180 {}
+N 2740 30 2740 280 {}
 N 2760 0 2760 100 {}
 N 2860 -30 2860 -320 {}
 N 2860 30 2860 300 {}
@@ -92,13 +92,13 @@ N 4840 30 4840 400 {}
 N 4860 0 4860 -100 {}
 N 4960 -30 4960 -420 {}
 N 4960 30 4960 420 {}
-N 5240 -30 5240 -440 {}
-N 5240 30 5240 440 {}
+N 5240 -30 5240 -460 {}
+N 5240 30 5240 180 {}
 N 5360 0 5340 0 {}
 N 5400 0 5420 0 {}
-N 5400 -30 5400 -460 {}
+N 5400 -30 5400 -440 {}
 N 5340 0 5340 -420 {}
-N 5400 30 5400 180 {}
+N 5400 30 5400 440 {}
 N 5420 0 5420 100 {}
 N 5500 0 5480 0 {}
 N 5540 0 5560 0 {}
@@ -108,13 +108,13 @@ N 5540 30 5540 460 {}
 N 5560 0 5560 -100 {}
 N 5660 -30 5660 -480 {}
 N 5660 30 5660 420 {}
-N 5940 -30 5940 -440 {}
-N 5940 30 5940 480 {}
+N 5940 -30 5940 -500 {}
+N 5940 30 5940 180 {}
 N 6060 0 6040 0 {}
 N 6100 0 6120 0 {}
-N 6100 -30 6100 -500 {}
+N 6100 -30 6100 -440 {}
 N 6040 0 6040 -480 {}
-N 6100 30 6100 180 {}
+N 6100 30 6100 480 {}
 N 6120 0 6120 100 {}
 N 6220 -30 6220 -520 {}
 N 6220 30 6220 500 {}
@@ -174,11 +174,11 @@ N 1480 200 8720 200 {lab=gi0}
 N 1600 -240 8730 -240 {lab=gi0}
 N 0 220 8740 220 {lab=GI}
 N 1880 240 8750 240 {lab=di0}
-N 2040 -260 8760 -260 {lab=di0}
+N 1880 -260 8760 -260 {lab=di0}
 N 2180 260 8770 260 {lab=gi1}
 N 2300 -280 8780 -280 {lab=gi1}
 N 2580 280 8790 280 {lab=di1}
-N 2740 -300 8800 -300 {lab=di1}
+N 2580 -300 8800 -300 {lab=di1}
 N 0 -320 8810 -320 {lab=GI}
 N 2860 300 8820 300 {lab=gi3}
 N 3000 -340 8830 -340 {lab=gi3}
@@ -194,11 +194,11 @@ N 4960 -420 8920 -420 {lab=gq0}
 N 0 420 8930 420 {lab=GQ}
 N 0 -440 8940 -440 {lab=QT}
 N 5240 440 8950 440 {lab=dq0}
-N 5400 -460 8960 -460 {lab=dq0}
+N 5240 -460 8960 -460 {lab=dq0}
 N 5540 460 8970 460 {lab=gq1}
 N 5660 -480 8980 -480 {lab=gq1}
 N 5940 480 8990 480 {lab=dq1}
-N 6100 -500 9000 -500 {lab=dq1}
+N 5940 -500 9000 -500 {lab=dq1}
 N 0 -520 9010 -520 {lab=GQ}
 N 6220 500 9020 500 {lab=gq3}
 N 6360 -540 9030 -540 {lab=gq3}
@@ -253,15 +253,15 @@ N 6780 540 9070 540 {lab=gq5}
 N 9090 -600 9090 560 {}
 N 7200 560 9090 560 {lab=uq}
 N 9100 -620 9100 180 {}
-N 6100 180 9100 180 {lab=VS}
+N 6200 180 9100 180 {lab=VS}
 N 9110 -640 9110 380 {}
 N 7920 380 9110 380 {lab=VSU}
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=Cblk model=cap_cmim w=51.59e-6 l=51.59e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 340 0 0 0 {name=Cg1 model=cap_cmim w=3.72e-6 l=3.72e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 620 0 0 0 {name=Cm1 model=cap_cmim w=9.45e-6 l=9.45e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 760 0 0 0 {name=Cg3 model=cap_cmim w=8.24e-6 l=8.24e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=Cm2 model=cap_cmim w=8.57e-6 l=8.57e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1180 0 0 0 {name=Riso w=4e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=Cblk model=cap_cmim w=52.0e-6 l=52.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 340 0 0 0 {name=Cg1 model=cap_cmim w=3.50e-6 l=3.50e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 620 0 0 0 {name=Cm1 model=cap_cmim w=10.33e-6 l=10.33e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 760 0 0 0 {name=Cg3 model=cap_cmim w=10.23e-6 l=10.23e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=Cm2 model=cap_cmim w=4.55e-6 l=4.55e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1180 0 0 0 {name=Riso w=7.25e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 0 0 0 {name=MPI0 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=RlI0 w=0.5e-6 l=59.731e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1880 0 0 0 {name=RsI0 w=6e-6 l=2.500e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -274,12 +274,12 @@ C {sg13g2_pr/rppd.sym} 2860 0 0 0 {name=RbI0 w=0.5e-6 l=3.696e-6 model=rppd body
 C {sg13g2_pr/rppd.sym} 3140 0 0 0 {name=RbI1 w=0.5e-6 l=6.075e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 3420 0 0 0 {name=RbI2 w=0.5e-6 l=6.075e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 3700 0 0 0 {name=RbI3 w=0.5e-6 l=60.000e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 3840 0 0 0 {name=CcI model=cap_cmim w=40.0e-6 l=40.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3840 0 0 0 {name=CcI model=cap_cmim w=60.0e-6 l=60.0e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 3980 0 0 0 {name=RuI w=0.5e-6 l=38.192e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4120 0 0 0 {name=MI2 l=0.13u w=20.0u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4260 0 0 0 {name=MI3 l=0.13u w=40.0u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 0 0 0 {name=MI4 l=0.13u w=60.0u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4540 0 0 0 {name=MI5 l=0.13u w=150.0u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4540 0 0 0 {name=MI5 l=0.13u w=225.0u ng=90 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4820 0 0 0 {name=MPQ0 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 4960 0 0 0 {name=RlQ0 w=0.5e-6 l=59.731e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 5240 0 0 0 {name=RsQ0 w=6e-6 l=2.500e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -292,12 +292,12 @@ C {sg13g2_pr/rppd.sym} 6220 0 0 0 {name=RbQ0 w=0.5e-6 l=3.696e-6 model=rppd body
 C {sg13g2_pr/rppd.sym} 6500 0 0 0 {name=RbQ1 w=0.5e-6 l=6.075e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 6780 0 0 0 {name=RbQ2 w=0.5e-6 l=6.075e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 7060 0 0 0 {name=RbQ3 w=0.5e-6 l=60.000e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 7200 0 0 0 {name=CcQ model=cap_cmim w=40.0e-6 l=40.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 7200 0 0 0 {name=CcQ model=cap_cmim w=60.0e-6 l=60.0e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 7340 0 0 0 {name=RuQ w=0.5e-6 l=38.192e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7480 0 0 0 {name=MQ2 l=0.13u w=20.0u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7620 0 0 0 {name=MQ3 l=0.13u w=40.0u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7760 0 0 0 {name=MQ4 l=0.13u w=60.0u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7900 0 0 0 {name=MQ5 l=0.13u w=220.0u ng=88 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7900 0 0 0 {name=MQ5 l=0.13u w=330.0u ng=132 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 8180 0 0 0 {name=CvI model=cap_cmim w=115.42e-6 l=115.42e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 8320 0 0 0 {name=CvQ model=cap_cmim w=115.42e-6 l=115.42e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 8460 0 0 0 {name=CvU model=cap_cmim w=115.42e-6 l=115.42e-6 m=1 spiceprefix=X}
@@ -319,47 +319,47 @@ T {port 1 shunt, less Cblk plate} 315 45 0 0 0.13 0.13 {}
 T {coupling 1 to 3, tuned as drawn} 595 45 0 0 0.13 0.13 {}
 T {port 3 shunt, tuned as drawn} 735 45 0 0 0.13 0.13 {}
 T {coupling 2 to 4, tuned as drawn} 1015 45 0 0 0.13 0.13 {}
-T {isolated port, 50 ohm} 1155 45 0 0 0.13 0.13 {}
+T {isolated port, 27.5 ohm: reach} 1155 45 0 0 0.13 0.13 {}
 T {10 uA at 1.2 V} 1435 45 0 0 0.13 0.13 {}
 T {31.2k, offset 0.31 V} 1575 45 0 0 0.13 0.13 {}
-T {120 ohm ballast} 1855 45 0 0 0.13 0.13 {}
+T {120 ohm, source side} 1855 45 0 0 0.13 0.13 {}
 T {11 fingers, off at code 0} 1995 45 0 0 0.13 0.13 {}
 T {10 uA at 1.2 V} 2135 45 0 0 0.13 0.13 {}
 T {21.6k, offset 0.22 V} 2275 45 0 0 0.13 0.13 {}
-T {70 ohm ballast} 2555 45 0 0 0.13 0.13 {}
+T {70 ohm, source side} 2555 45 0 0 0.13 0.13 {}
 T {16 fingers, off at code 0} 2695 45 0 0 0.13 0.13 {}
 T {tap at 0.95 of the DAC} 2835 45 0 0 0.13 0.13 {}
 T {tap at 0.87 of the DAC} 3115 45 0 0 0.13 0.13 {}
 T {tap at 0.78 of the DAC} 3395 45 0 0 0.13 0.13 {}
 T {string foot} 3675 45 0 0 0.13 0.13 {}
-T {2.4 pF DC block, small plate} 3815 45 0 0 0.13 0.13 {}
+T {5.4 pF: 1.2 ohm at code 127} 3815 45 0 0 0.13 0.13 {}
 T {20k, DC return} 3955 45 0 0 0.13 0.13 {}
 T {8 fingers, off at code 64} 4095 45 0 0 0.13 0.13 {}
 T {16 fingers, off at code 64} 4235 45 0 0 0.13 0.13 {}
 T {24 fingers, off at code 64} 4375 45 0 0 0.13 0.13 {}
-T {60 fingers, off at code 64} 4515 45 0 0 0.13 0.13 {}
+T {90 fingers: g of 6 at 127} 4515 45 0 0 0.13 0.13 {}
 T {10 uA at 1.2 V} 4795 45 0 0 0.13 0.13 {}
 T {31.2k, offset 0.31 V} 4935 45 0 0 0.13 0.13 {}
-T {120 ohm ballast} 5215 45 0 0 0.13 0.13 {}
+T {120 ohm, source side} 5215 45 0 0 0.13 0.13 {}
 T {11 fingers, off at code 0} 5355 45 0 0 0.13 0.13 {}
 T {10 uA at 1.2 V} 5495 45 0 0 0.13 0.13 {}
 T {21.6k, offset 0.22 V} 5635 45 0 0 0.13 0.13 {}
-T {70 ohm ballast} 5915 45 0 0 0.13 0.13 {}
+T {70 ohm, source side} 5915 45 0 0 0.13 0.13 {}
 T {16 fingers, off at code 0} 6055 45 0 0 0.13 0.13 {}
 T {tap at 0.95 of the DAC} 6195 45 0 0 0.13 0.13 {}
 T {tap at 0.87 of the DAC} 6475 45 0 0 0.13 0.13 {}
 T {tap at 0.78 of the DAC} 6755 45 0 0 0.13 0.13 {}
 T {string foot} 7035 45 0 0 0.13 0.13 {}
-T {2.4 pF DC block, small plate} 7175 45 0 0 0.13 0.13 {}
+T {5.4 pF: 1.2 ohm at code 127} 7175 45 0 0 0.13 0.13 {}
 T {20k, DC return} 7315 45 0 0 0.13 0.13 {}
 T {8 fingers, off at code 64} 7455 45 0 0 0.13 0.13 {}
 T {16 fingers, off at code 64} 7595 45 0 0 0.13 0.13 {}
 T {24 fingers, off at code 64} 7735 45 0 0 0.13 0.13 {}
-T {88 fingers, off at code 64} 7875 45 0 0 0.13 0.13 {}
+T {132 fingers: g of 6 behind line} 7875 45 0 0 0.13 0.13 {}
 T {VS decoupling, 20 pF} 8155 45 0 0 0.13 0.13 {}
 T {VS decoupling, 20 pF} 8295 45 0 0 0.13 0.13 {}
 T {VSU decoupling, 20 pF} 8435 45 0 0 0.13 0.13 {}
 T {reflector} 0 -740 0 0 0.4 0.4 {}
 T {The hybrid's coupled windings, the 45 degree line and the tuning inductors are outside the cell, on N1, THRU, CPL, ISO and QT.} 0 620 0 0 0.15 0.15 {}
-T {Ballasted segments sit at VS and turn on over the lower codes. Their rppd ballast takes most of the swing at the centre code.} 0 645 0 0 0.15 0.15 {}
+T {Ballasted segments sit at VS and turn on over the lower codes. Their rppd ballast sits between source and VS, so at code 0 the port sees their drains without the resistor, and at the centre code it still takes most of the swing.} 0 645 0 0 0.15 0.15 {}
 T {Coupled segments sit at VSU behind Cc and stay off up to code 64, which keeps near-threshold channels away from the judged codes.} 0 670 0 0 0.15 0.15 {}

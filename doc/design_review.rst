@@ -270,3 +270,74 @@ line of R6.
      - LOCKED from a window by cycle 28, HOLD raised at cycle 30, and a bench that fails if LOCKED
        falls between its first rise and HOLD.
      - not built yet (the engine and HOLD)
+
+Review of the fourth reflector map
+----------------------------------
+
+The drawn reflector reached 0.248 to 0.254, and the change that recovered it (ballasts on the
+source side, wider coupled segments behind larger DC blocks, a 27.5 Ω isolated port and the hybrid
+refitted on the extraction) was reviewed by a reviewer who read only the specification and the
+changed plan. The reviewer worked the cases by hand, in small decks of the kit's devices and in a
+behavioural model of the search, and ran none of the project's benches. R28 to R34 are that
+reviewer's findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R28
+     - The reach at slow_cold stood 0.001 above its limit on a netlist from before the last refit,
+       while the small-signal optimiser and the transient bench disagree by up to 0.016 at
+       (64,64). The top-code gate is steep, about 0.0006 of reach a millivolt.
+     - high
+     - Refit on the final netlist against the reach bench itself at the three corners, and keep a
+       margin.
+     - The last search ran the reach bench's edge codes at the three corners. The reach bench
+       gives 0.288, 0.285 and 0.289 at tt, slow_cold and fast_hot. The crossed corners have not
+       been run on the drawn cells (crossed-reflector in the pending list).
+   * - R29
+     - A sign-sign loop one step past its nearest code on both axes is √2 × 0.0102 = 0.0144 off,
+       24.8 dB below a 12 dB antenna, before any offset.
+     - high
+     - Freeze the codes at the rounded mean of the last codes, or choose the better of the two
+       dither codes, and bring the step down.
+     - The rounded-mean freeze of R24 is not built yet, and reflector_step (0.0104 at worst) is in
+       the pending list.
+   * - R30
+     - The widest segments' gate capacitance grew by half behind an unchanged tap string, so a
+       code step settles more slowly and the search may end off target at slow_cold.
+     - medium
+     - A lower-impedance DAC and gate network, or a follower on the wide gates.
+     - chain_settling of the calibration bench, in the pending list. The quarter-impedance
+       DAC and gate network of doc/failures.rst is not taken yet.
+   * - R31
+     - The bench LO phase is realigned to each revision of the reflector, so the benches never
+       test the 30° axis budget.
+     - medium
+     - Set the LO phase once at tt with its derivation, and measure the angle at every corner.
+     - The LO phase is set at tt (46.4°, the balance of the I and Q axis errors in the residual
+       bench's axis deck) and axis_error is a row at the three corners. The model's proof at
+       ±30° and ±40° is not built yet.
+   * - R32
+     - \|Γin(64,64)\| was 0.096 at fast_hot, below its own row of 0.1, which thins the
+       centre-code linearity margin.
+     - medium
+     - Hold the centre in the large-signal bench, not only in the small-signal fit.
+     - The last search held the centre row in the reach bench itself: 0.106 at fast_hot.
+   * - R33
+     - The extraction holds no inductance. 20 pH in a termination's return is 3 Ω at 24 GHz, more
+       than the 1.6 Ω of the DC block that the change enlarged.
+     - low
+     - Local decoupling beside each wide segment, and an estimate of the return inductance in the
+       extracted bench.
+     - Not run. The capacitance-only extraction is the plan's, and this risk is not covered.
+   * - R34
+     - The stretch row needs 0.0045 of residual, and half a step of 0.0102 on both axes is 0.0072.
+     - low
+     - As for R29.
+     - Not built yet (the model).

@@ -401,6 +401,47 @@ Parasitics of the drawn reflector
    A set with Cg3 at 9.00 µm and Cg1 at 3.30 µm raised the reflection at code 127 by about 0.04
    and reached 0.007 less, and was not taken.
 
+Reach of the drawn reflector, fourth attempt
+   An AC analysis of the extracted reflector at 24.125 GHz, and a nodal model of the hybrid
+   around each termination's admittance measured on the extraction, split the missing reach in
+   three. The hybrid and the 45° line with their Q = 15 windings pass about 0.8 of the wave after
+   two passes, which costs about a fifth of the reach. Each ballasted segment had its rppd
+   between the port and its drain, so at code 0 the off drain capacitance sat behind 120 or 70 Ω
+   and the termination's conductance there was 0.14 of the port's instead of about 0.03. CcI's
+   2.7 Ω of reactance bent the code-127 end of each line.
+
+   Each ballast now runs from its segment's source to VS, with the drain on the port. Moving it
+   alone gave no reach, because the code-0 end then had range to spare and the code-127 end did
+   not, so CcI and CcQ went from 40 to 60 µm (5.4 pF), MI5 from 60 to 90 fingers and MQ5 from 88
+   to 132. The terminations then span a conductance of 0.03 to about 6 of the port's at every
+   corner. The hybrid was refitted on the extraction for the smallest small-signal reach of the
+   three corners, with the isolated port's rppd among the variables, and ends at 27.5 Ω, about
+   0.01 of reach more than 50 Ω with these lossy windings. At 66 µm Cblk's top plate coupled 2 fF
+   from each port to REFL, so it stays at 52 µm. Flipping CcI's bottom plate to the port side
+   was studied and gave no reach once CcI had grown, so it was not drawn. The last values came
+   from a search that ran the reach bench's own edge codes at the three corners, because the
+   bench and the AC analysis disagree by a few thousandths (see the next note): the windings are
+   418 pH at k = 0.655, the line 277 pH and the tuning inductors 260 and 170 pH.
+
+   The reach bench then gives 0.288, 0.285 and 0.289 (tt, slow_cold, fast_hot) and
+   \|Γin(64,64)\| 0.119, 0.136 and 0.106, with linearity at 0.20 dB and 0.56° at most. The price
+   is the step, 0.0092 to 0.0104 against 0.0076 to 0.0085 before.
+
+Reach bench against an AC analysis
+   The reach bench fits the last three periods of a 0.225 ns transient at a 2.5 ps ceiling. At
+   tt the same deck run for 0.6 and 1.2 ns settles by 0.6 ns, and \|Γin(64,64)\| moves from
+   0.106 to 0.100. At slow_cold the whole walk over 0.6 ns gave a reach of 0.2801 against the
+   bench's 0.2808 for the same netlist. At a 0.5 ps ceiling code (127,0) agrees with an AC
+   analysis within 0.005, and (64,64) reads 0.110 against 0.127 in the AC analysis. The bench
+   keeps its 2 CPU minutes, so its reach carries an error of a few thousandths, and the final
+   search was run on the bench's own deck.
+
+Drawing the fourth map
+   With Cm2 cut to 4.4 µm its top plate no longer reached the TopMetal1 join to the through port,
+   and LVS found THRU one MIM plate short, so the join now rises from the plate's middle. With Cg3
+   at 10.4 µm the N1 risers came 0.9 µm from Cblk's top plate (TM1.b), so Cblk's height now
+   follows the tallest small capacitor.
+
 Local fit on the edge of the code square
    With the drawn reflector the fit of phase 135 was clamped at I code 127, so every code of its
    cell had the same I code, and the bench stopped on a singular fit. A cell with one code on

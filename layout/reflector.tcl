@@ -12,18 +12,18 @@ set pmos_nf 2
 set gate_res_w 0.5
 set gate_res {level0 59.731 level1 41.269 tap0 3.696 tap1 6.075 tap2 6.075 foot 60.0 return 38.192}
 set ballast {0 {6.0 2.5} 1 {8.0 1.885}}
-set iso_res {4.0 0.5}
-set coupling_cap 40.0
+set iso_res {7.25 0.5}
+set coupling_cap 60.0
 set decoupler_cap 115.42
-set block_cap 51.59
-set hybrid_caps {Cm2 8.57 Cg1 3.72 Cm1 9.45 Cg3 8.24}
+set block_cap 52.0
+set hybrid_caps {Cm2 4.55 Cg1 3.50 Cm1 10.33 Cg3 10.23}
 
 # List each termination's segments from the centre outward: name, fingers, gate node,
 # source and ballast
 set terminations {
-    I {side -1 port THRU gate GI segments {{MI5 60 tap2 VSU -} {MI4 24 tap1 VSU -} {MI3 16 tap0 VSU -}
+    I {side -1 port THRU gate GI segments {{MI5 90 tap2 VSU -} {MI4 24 tap1 VSU -} {MI3 16 tap0 VSU -}
         {MI2 8 gate VSU -} {MI1 16 level1 VS 1} {MI0 11 level0 VS 0}}}
-    Q {side 1 port QT gate GQ segments {{MQ5 88 tap2 VSU -} {MQ4 24 tap1 VSU -} {MQ3 16 tap0 VSU -}
+    Q {side 1 port QT gate GQ segments {{MQ5 132 tap2 VSU -} {MQ4 24 tap1 VSU -} {MQ3 16 tap0 VSU -}
         {MQ2 8 gate VSU -} {MQ1 16 level1 VS 1} {MQ0 11 level0 VS 0}}}
 }
 
@@ -179,6 +179,7 @@ proc termination {name} {
     global terminations finger_w row_u row_y segment_gap ballast coupling_cap gate_res gate_res_w tab_y1
     set side [dict get $terminations $name side]
     set port [dict get $terminations $name port]
+    set reach {}
     set source_y0 [expr {$row_y + $finger_w + 0.4}]
     set source_y1 [expr {$source_y0 + 1.5}]
     set drain_y0 [expr {$source_y1 + 0.4}]
@@ -195,22 +196,17 @@ proc termination {name} {
         set u [expr {$u + $width + $segment_gap}]
     }
 
-    # Join the sources on metal1 and the shunt drains on metal2
-    foreach source {VSU VS} {
-        set ends [dict get $spans $source]
-        set u0 [expr {[tcl::mathfunc::min {*}$ends] - ($source eq "VSU" ? 3.6 : 0.0)}]
-        set u1 [expr {[tcl::mathfunc::max {*}$ends] + ($source eq "VS" ? 3.6 : 0.0)}]
-        side_rect metal1 $side $u0 $source_y0 $u1 $source_y1
-        set strap [expr {$source eq "VSU" ? $u0 + 1.0 : $u1 - 1.0}]
-        set x [side_x $side $strap]
-        stack [expr {$x - 0.5}] [expr {$source_y0 + 0.3}] [expr {$x + 0.5}] [expr {$source_y1 - 0.3}] 1 4
-        plate_tab $side $strap
-        rect metal4 [expr {$x - 0.6}] [expr {$tab_y1 - 0.6}] [expr {$x + 0.6}] [expr {$source_y1 - 0.2}]
-        if {$source eq "VS"} {
-            tap VS $x $source_y0 m4
-            set row_end $u1
-        }
-    }
+    # Join the shunt sources on metal1 and tie them to the VSU decoupler
+    set ends [dict get $spans VSU]
+    set u0 [expr {[tcl::mathfunc::min {*}$ends] - 3.6}]
+    set u1 [tcl::mathfunc::max {*}$ends]
+    side_rect metal1 $side $u0 $source_y0 $u1 $source_y1
+    set strap [expr {$u0 + 1.0}]
+    set x [side_x $side $strap]
+    stack [expr {$x - 0.5}] [expr {$source_y0 + 0.3}] [expr {$x + 0.5}] [expr {$source_y1 - 0.3}] 1 4
+    plate_tab $side $strap
+    rect metal4 [expr {$x - 0.6}] [expr {$tab_y1 - 0.6}] [expr {$x + 0.6}] [expr {$source_y1 - 0.2}]
+
     set shunt [dict get $spans VSU]
     set shunt_u0 [tcl::mathfunc::min {*}$shunt]
     set shunt_u1 [tcl::mathfunc::max {*}$shunt]
@@ -239,19 +235,45 @@ proc termination {name} {
     via1 $outer $return_y
     rect metal2 [expr {$outer - 0.15}] $drain_y1 [expr {$outer + 0.15}] $return_y
 
-    # Put each ballast over its segment's drains, and join their tops to the port on metal6
-    dict for {index span} $ballasted {
-        lassign $span u0 u1
+    # Give each ballasted segment its own source bus and its drains a stack up to the port on
+    # metal6. Its ballast stands beyond the row, from that bus to VS, so that at code 0 no
+    # resistor sits between the port and the segment's drain capacitance.
+    set route_y [expr {$drain_y1 + 0.75}]
+    set rs_u [expr {[tcl::mathfunc::max {*}[concat {*}[dict values $ballasted]]] + 2.0}]
+    foreach index [lsort -integer -decreasing [dict keys $ballasted]] {
+        lassign [dict get $ballasted $index] u0 u1
         lassign [dict get $ballast $index] w l
-        set x [side_x $side [expr {($u0 + $u1)/2.0}]]
+        side_rect metal1 $side $u0 $source_y0 $u1 $source_y1
         side_rect metal2 $side $u0 $drain_y0 $u1 $drain_y1
-        set body_y [expr {($drain_y0 + $drain_y1)/2.0 + 0.28}]
-        lassign [rppd $x $body_y $w $l extblock_ballast$index] low high
-        stack [expr {$x - $w/2.0 + 0.2}] [expr {$low - 0.1}] [expr {$x + $w/2.0 - 0.2}] [expr {$low + 0.1}] 1 2
-        rect metal1 [expr {$x - $w/2.0 + 0.02}] $high [expr {$x + $w/2.0 - 0.02}] [expr {$high + 1.6}]
-        stack [expr {$x - $w/2.0 + 0.3}] [expr {$high + 0.5}] [expr {$x + $w/2.0 - 0.3}] [expr {$high + 1.4}] 1 6
+        set x [side_x $side [expr {($u0 + $u1)/2.0}]]
+        stack [expr {$x - 0.5}] [expr {$drain_y0 + 0.3}] [expr {$x + 0.5}] [expr {$drain_y1 - 0.3}] 2 6
+        rect metal6 [expr {$x - 1.0}] [expr {$drain_y0 - 0.2}] [expr {$x + 1.0}] [expr {$drain_y1 + 3.0}]
         lappend reach [expr {$u1 + 0.5}]
+
+        # The inner segment's ballast stands first, its low contact on a metal1 route above the
+        # drain buses that leaves the bus in the gap beyond the segment's last finger. The outer
+        # segment's bus runs on at its own height, under the first ballast, to the second.
+        set rs_x [side_x $side [expr {$rs_u + $w/2.0}]]
+        if {$index == 0} {
+            set low_y [expr {($source_y0 + $source_y1)/2.0}]
+            side_rect metal1 $side $u1 $source_y0 [expr {$rs_u + 0.3}] $source_y1
+        } else {
+            set low_y $route_y
+            side_rect metal1 $side [expr {$u1 - 0.3}] $source_y0 [expr {$u1 + 0.6}] $source_y1
+            side_rect metal1 $side [expr {$u1 + 0.3}] $source_y0 [expr {$u1 + 0.6}] [expr {$route_y + 0.15}]
+            side_rect metal1 $side [expr {$u1 + 0.3}] [expr {$route_y - 0.15}] [expr {$rs_u + 0.3}] [expr {$route_y + 0.15}]
+        }
+        lassign [rppd $rs_x [expr {$low_y + 0.28}] $w $l extblock_ballast$index] low high
+
+        # Carry the top contact down to the VS decoupler on metal4
+        stack [expr {$rs_x - 0.4}] [expr {$high - 0.1}] [expr {$rs_x + 0.4}] [expr {$high + 0.1}] 1 4
+        set strap [expr {$rs_u + $w/2.0}]
+        plate_tab $side $strap
+        rect metal4 [expr {$rs_x - 0.6}] [expr {$tab_y1 - 0.6}] [expr {$rs_x + 0.6}] [expr {$high + 0.3}]
+        if {$index == 0} { tap VS $rs_x $source_y0 m4 }
+        set rs_u [expr {$rs_u + $w + 2.0}]
     }
+    set row_end $rs_u
     set reach [tcl::mathfunc::max {*}$reach]
     side_rect metal6 $side [expr {$cap_u + $coupling_cap - 1.0}] [expr {$drain_y1 + 2.0}] $reach [expr {$drain_y1 + 5.0}]
 
@@ -368,9 +390,12 @@ stack [expr {$x - $w/2.0 + 0.5}] [expr {$high - 0.1}] [expr {$x + $w/2.0 - 0.5}]
 tap VS $x $low
 pin ISO metal5 [expr {$x - 1.0}] [expr {$row_y + 1.3}] [expr {$x + 1.0}] [expr {$row_y + 1.9}]
 
-# Join Cm2's top plate to the through port's coupling capacitor
+# Join Cm2's top plate to the through port's coupling capacitor, rising first from the plate's
+# middle to the height of the coupling capacitor's top plate
 set y [expr {$small_y + 6.0}]
-rect metal6 [expr {-$row_u - 1.5}] $y [expr {[dict get $small_x Cm2] + 0.4}] [expr {$y + 2.0}]
+set x [dict get $cap_centre Cm2]
+rect metal6 [expr {$x - 1.0}] [expr {$small_y + 2.0}] [expr {$x + 1.0}] [expr {$y + 2.0}]
+rect metal6 [expr {-$row_u - 1.5}] $y [expr {$x + 1.0}] [expr {$y + 2.0}]
 
 # Join Cm1's bottom plate to Cg3's top plate through TopVia1
 set x [dict get $cap_right Cm1]
@@ -383,9 +408,8 @@ pin CPL metal6 [expr {$x - 1.0}] [expr {$small_y + 5.0}] [expr {$x + 1.0}] [expr
 # Draw the DC block and join its bottom plate to the tops of Cg1 and Cm1. The plate starts 0.6 um
 # above the tallest small capacitor, because Cm1's bottom plate (CPL) would otherwise couple to N1
 # or break the Metal5 spacing.
-set block_y [expr {$row_y + 16.5}]
 set join_y [expr {$small_y + [tcl::mathfunc::max {*}[dict values $hybrid_caps]] + 1.2}]
-if {$join_y + 1.7 > $block_y} { error "the small capacitors reach the DC block" }
+set block_y [expr {max($row_y + 16.5, $join_y + 3.6)}]
 set x [expr {-$block_cap/2.0}]
 cmim $x $block_y $block_cap $block_cap
 rect metal5 [expr {$x - 0.6}] $join_y [expr {$x + $block_cap + 0.6}] $block_y

@@ -11,13 +11,13 @@ Cwi GI VSS 15f
 Cwq GQ VSS 15f
 
 * Hybrid of two coupled windings, 50 ohm ports
-Xhybrid N1 THRU CPL ISO ind_coupled l=419p k=0.711
+Xhybrid N1 THRU CPL ISO ind_coupled l=418p k=0.655
 
 * 45 degree line to the Q termination
-Xline CPL QT ind_q15 l=296p
+Xline CPL QT ind_q15 l=277p
 
 * Shunt inductors tune out the drawn termination's capacitance beyond the port's, which includes
 * the shunt fingers' drain-to-source coupling. They return to VS, so no DC flows.
-Xtunei THRU VS ind_q15 l=330p
-Xtuneq QT VS ind_q15 l=260p
+Xtunei THRU VS ind_q15 l=260p
+Xtuneq QT VS ind_q15 l=170p
 .ends canceller
