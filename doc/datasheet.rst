@@ -56,8 +56,7 @@ Application conditions
 
 The board coupler must isolate at least 40 dB at 24.125 GHz, because a reflector reach of 0.28
 covers the antenna's 0.251 and a coupler leakage of at most 0.021 referred to the reflector. The
-drawn reflector reaches only 0.248 to 0.254 today, so some antenna phases are not cancelled (see
-Results). The antenna must have a return loss of 12 dB or better. Release RST_N once the supplies are up. The
+drawn reflector reaches 0.285 to 0.289 over the three corners. The antenna must have a return loss of 12 dB or better. Release RST_N once the supplies are up. The
 engine waits for BIAS_OK from the bias cell, so an early release is safe, and the 32-cycle figure
 counts from the later of the two.
 
@@ -76,7 +75,7 @@ rising and a falling edge.
 Results
 -------
 
-All figures here come from the sign-off run that .ci/run made on a clean clone of commit 6389299,
+All figures here come from the sign-off run that .ci/run made on a clean clone of commit 396ed36,
 at the corners tt (1.2 V, 1.8 V, 27 °C), slow_cold (ss, 1.14 V, 1.71 V, -10 °C) and fast_hot (ff,
 1.26 V, 1.89 V, 85 °C). The reflector and both DACs are simulated from their extracted layouts, the
 receiver, comparators and bias cells from their schematics. README.md holds the table of rows. The
@@ -127,43 +126,64 @@ figures behind it, block by block, follow.
      - 0.60 ns
    * - reflector
      - reach, step, \|Γin(64,64)\|
-     - 0.251, 0.0081, 0.114
-     - 0.248, 0.0085, 0.139
-     - 0.254, 0.0076, 0.096
+     - 0.290, 0.0101, 0.137
+     - 0.288, 0.0105, 0.158
+     - 0.286, 0.0094, 0.120
    * - reflector
      - change from -20 to 0 dBm, worst of five codes
-     - 0.075 dB, 0.70°
-     - 0.084 dB, 1.08°
-     - 0.075 dB, 0.58°
+     - 0.102 dB, 0.33°
+     - 0.110 dB, 0.52°
+     - 0.121 dB, 0.20°
    * - canceller
      - residual at eight phases, axis angle
-     - 17.8 dB, 5.8°
-     - 17.3 dB, 18.0°
-     - 18.5 dB, 20.9°
+     - 35.5 dB, 9.4°
+     - 33.6 dB, 23.7°
+     - 37.1 dB, 21.4°
 
-Over the eight fixed-seed mismatch samples at tt the residual at eight phases is 17.1 to 18.3 dB.
-In every run the targets of the antenna phases 90, 135 and 180 lie outside the drawn reflector's
-code square (0.032, 0.036 and 0.017 from the nearest code at tt), and the other five phases are
-cancelled. The supply power at tt is 24.0 mW with the engine held in reset. The LO phase of the
-benches was realigned to the drawn reflector at tt (27° against 44° before), which puts the axis
-angle at 5.8° there.
+Over the eight fixed-seed mismatch samples at tt the residual at eight phases is 33.8 to 38.3 dB.
+The supply power at tt is 24.0 mW with the engine held in reset. The LO phase of the benches is
+set at tt to 46.4°, which balances the I and Q axis errors of the residual bench's axis deck there
+(9.4° and 8.6°).
 
 The calibration bench runs the whole circuit with the engine in Icarus through d_cosim, with the
-board coupler of 40 dB isolation and the antenna at 205°, where the target lies farthest from the
-drawn reflector's Γin(64,64) at tt. RST_N is released 5 ns after the start, with the bias already
-up, and the record ends 32 cycles later. At tt the I code moves +45 from 64 over a path of 113
-codes and the Q code +31 over 137, and LOCKED is still low at the end of the record at (108,95),
-with the residual over the last 20 ns 16.3 dB below the uncancelled wave. At slow_cold LOCKED rises
-after 29 cycles at (113,105) with 19.6 dB, and at fast_hot it stays low at (116,98) with 15.8 dB.
-After the search the two sign loops circle their target, and the per-axis holds freeze the codes
-several codes off or are not both taken. On the schematic before the layout, at 194°, the engine
-locked in 26 to 28 cycles with 22.0 to 23.3 dB. The comparator input settles to 1 % in 4.58 ns
-after the first I code change at tt and 4.56 ns at slow_cold and fast_hot, because the reflector's
-upper segments take 5.6 to 9.0 ns at their gates after a large step.
+board coupler of 40 dB isolation and the antenna at 214°, within a degree of the phase whose target
+lies farthest from the drawn reflector's Γin(64,64) = (-0.095, -0.076) at tt (213.2°). RST_N is released 5 ns after the start, with
+the bias already up, and the record ends 32 cycles later. The table gives LOCKED's rise, the codes
+and the residual over the last 20 ns against the uncancelled wave.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LOCKED after
+     - Final codes
+     - Travel of the I and Q codes
+     - Residual
+   * - tt
+     - 18 cycles
+     - (95, 122)
+     - +31 over 145, +58 over 122
+     - 30.0 dB
+   * - slow_cold
+     - 18 cycles
+     - (85, 127)
+     - +21 over 145, +63 over 63
+     - 25.7 dB
+   * - fast_hot
+     - 16 cycles
+     - (101, 115)
+     - +37 over 143, +51 over 127
+     - 30.8 dB
+
+At slow_cold the Q code ends at 127, because the target lies on the edge of the code square there.
+The engine still holds each axis after a reversal, so the codes stay where the holds were taken
+and do not follow drift both ways (design review R23). The comparator input settles to 1 % in
+4.60 ns after the first I code change at tt, 4.57 ns at slow_cold and 4.61 ns at fast_hot,
+because the tap string carries the upper segments' gate capacitance behind the DAC.
 
 .. image:: calibration.png
 
-The codes and LOCKED at tt, from an earlier run of the first circuit (doc/plots.tcl).
+The codes and LOCKED at tt, from the same sign-off run (doc/plots.tcl).
 
 Crossed corners
 ---------------
@@ -171,8 +191,9 @@ Crossed corners
 `make crossed` runs the shortest bench of each block once, outside CI, at four crossings that the
 supply and temperature ranges allow: slow transistors with fast passives at -10 °C and the low
 supplies, fast transistors with slow passives at 85 °C and the low supplies, and each MOS corner
-at the other end of the temperature range. Every limit below is the specification's, on the
-schematic.
+at the other end of the temperature range. Every limit below is the specification's, and every
+figure comes from a run of `make crossed` on commit 396ed36, with the reflector and dac7 extracted
+and the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -184,19 +205,19 @@ schematic.
    * - reflector reach
      - at least 0.28
      - 0.237 (missed)
-     - ss, res and cap bcs, -10 °C
+     - ff, wcs, 85 °C
    * - reflector step
      - at most 0.006
-     - 0.0092 (missed)
+     - 0.0102 (missed)
      - ff, bcs, -10 °C
    * - \|Γin(64,64)\|
      - at least 0.1
-     - 0.068 (missed)
+     - 0.099 (missed)
      - ff, bcs, -10 °C
    * - change from -20 to 0 dBm
      - at most 0.5 dB, 3°
-     - 0.24 dB, 1.36°
-     - ss, bcs, -10 °C; ff, bcs, -10 °C
+     - 0.22 dB, 0.57°
+     - ss, bcs, -10 °C
    * - receiver input 1 dB compression
      - at least -25 dBm
      - -21.6 dBm
@@ -215,23 +236,22 @@ schematic.
      - ss, bcs, -10 °C; ss, wcs, 85 °C
 
 The LNA's own phase leaves its ±8° at all four crossings (-11.0°, +9.1°, -12.9° and +8.1°, from
-own AC decks), while the whole receiver turns by 13.8° at most. signoff/pending lists the misses.
+own AC decks), while the whole receiver turns by 13.8° at most. The reach falls to 0.237 and 0.263
+at 85 °C with the MIMs at their largest, where the hybrid, fitted to the locked corners that pair
+large MIMs with -10 °C, is detuned. signoff/pending lists the misses.
 
 Bench CPU time
 --------------
 
-The whole of .ci/run on a clean clone of commit 6389299, with an empty HOME, took 147.0 CPU
-minutes of user time and 1.0 of system time, in 23 minutes 55 s on eight cores, against the 180
-CPU minutes allowed. A clean-clone run of commit 4311294, which changes only documents and the
-pending list, took 152.5 and 1.1 CPU minutes in 27 minutes 55 s, while a calibration run of its
-own shared the machine, and one of commit d5b06e1, whose layout scripts give the same extracted
-netlists, took 158.5 and 1.1 CPU minutes in 25 minutes 41 s. The table gives each bench's share. The residual figure is the CPU that the
-bench itself summed for ngspice over its eleven runs in that CI run. The calibration figure is a
-`signoff sim` run of its own at tt on the same tree, and the other benches' figures are
-`signoff sim` runs of commit 720da2c, whose decks have not changed since. Both kinds of run were
-measured with /usr/bin/time on an eight-core machine that ran other simulations at the same time,
-so they are somewhat high, and the calibration bench's share of the CI run is what is left, about
-21 CPU minutes a run.
+The whole of .ci/run on a clean clone of commit 396ed36, with an empty HOME, took 128.0 CPU
+minutes of user time and 1.0 of system time, in 22 minutes 56 s on eight cores, against the 180
+CPU minutes allowed, while other simulations shared the machine. Earlier clean-clone runs took
+147.0 and 158.5 CPU minutes (commits 6389299 and d5b06e1). The table gives each bench's share.
+The residual figure is the CPU that the bench itself summed for ngspice over its eleven runs in
+the run of commit 396ed36. The calibration figure is a `signoff sim` run of its own at tt, and
+the other benches' figures are `signoff sim` runs of commit 720da2c, whose decks have not changed
+since apart from the reflector's netlist. Both kinds of run were measured with /usr/bin/time on an
+eight-core machine that ran other simulations at the same time, so they are somewhat high.
 
 .. list-table::
    :header-rows: 1
@@ -242,11 +262,11 @@ so they are somewhat high, and the calibration bench's share of the CI run is wh
      - Budget
    * - calibration
      - 3
-     - 23 min 47 s a run at tt
+     - 23 min 57 s a run at tt
      - 20 min a run
    * - residual
      - 11
-     - 53 min 10 s (4 min 50 s a run)
+     - 36 min 11 s (3 min 17 s a run)
      - 5 min a run
    * - p1db
      - 3
@@ -290,20 +310,22 @@ as one instance with a multiplier, build/layout/CELL.pex.spice, which every benc
 configuration simulates in place of the schematic. signoff/reflector.toml and signoff/dac7.toml
 judge the cells alone, each with DRC, LVS (of that extracted netlist too) and one row.
 
-The reflector is 363.7 × 218.7 µm. Its three decouplers (CvI, CvU and CvQ, each four 57.71 µm
+The reflector is 363.7 × 221.9 µm. Its three decouplers (CvI, CvU and CvQ, each four 57.71 µm
 MIM units on one VSS bottom plate) fill the lower half. Above them lie the gate networks, a
 metal3 channel of nine tracks, and the two terminations mirrored about the centre line, each a row
-of segments over a VSS tap row, with CcI or CcQ above its shunt segments and the ballasts over the
-series segments. The hybrid's small capacitors, Riso and the DC block Cblk sit between them on the
-centre line, and REFL, THRU and QT leave at the top edge for the lumped inductors. The extraction
-holds 54 instances (12 nMOS, 4 pMOS, 19 rppd and 19 MIM units).
+of segments over a VSS tap row, with CcI or CcQ (60 µm) above its shunt segments. Each ballasted
+segment has its drains stacked up to the port and its own source bus, which runs beyond the row
+to its rppd ballast, and each ballast's other end drops to the VS decoupler on metal4. The
+hybrid's small capacitors, Riso and the DC block Cblk sit between the terminations on the centre
+line, and REFL, THRU and QT leave at the top edge for the lumped inductors. The extraction holds
+54 instances (12 nMOS, 4 pMOS, 19 rppd and 19 MIM units).
 
-The drawn reflector carries more capacitance on its RF nodes than its schematic did: 71 fF (I)
-and 83 fF (Q) on the shunt nodes, about half of it the coupling between the source and drain
-contact columns of the shunt fingers and the rest CcI's and CcQ's bottom plates, and 28 fF of
-Cblk's bottom plate on N1. Cg1 was cut to 3.72 µm to take the bottom plate, CcI and CcQ to 40 µm,
-and the shunt inductors to 330 and 260 pH, whose loss at a Q of 15 shrinks the code map, so the
-extracted reach stays below the schematic's.
+The drawn reflector carries more capacitance on its RF nodes than its schematic: the coupling
+between the source and drain contact columns of the shunt fingers, about 0.35 fF a finger, CcI's
+and CcQ's bottom plates on the shunt nodes, and Cblk's bottom plate on N1. The hybrid, the 45°
+line, the tuning inductors and Riso are fitted on the extraction, so these parasitics are part
+of the tuned network. The ballasts sit on the source side, so at code 0 the ports see the drain
+capacitance of the ballasted segments without the resistors' loss (doc/failures.rst).
 
 .. image:: reflector_layout.png
 

@@ -297,38 +297,42 @@ reviewer's findings.
      - high
      - Refit on the final netlist against the reach bench itself at the three corners, and keep a
        margin.
-     - The last search ran the reach bench's edge codes at the three corners. The reach bench
-       gives 0.288, 0.285 and 0.289 at tt, slow_cold and fast_hot. The crossed corners have not
-       been run on the drawn cells (crossed-reflector in the pending list).
+     - The last search ran the reach bench's edge codes at the three corners. In the sign-off run
+       of commit 396ed36 the reach bench gives 0.290, 0.288 and 0.286 at tt, slow_cold and
+       fast_hot. At the crossed corners it falls to 0.237 and 0.263 at 85 °C with the MIMs at their
+       largest (crossed-reflector in the pending list).
    * - R29
      - A sign-sign loop one step past its nearest code on both axes is √2 × 0.0102 = 0.0144 off,
        24.8 dB below a 12 dB antenna, before any offset.
      - high
      - Freeze the codes at the rounded mean of the last codes, or choose the better of the two
        dither codes, and bring the step down.
-     - The rounded-mean freeze of R24 is not built yet, and reflector_step (0.0104 at worst) is in
-       the pending list.
+     - The rounded-mean freeze of R24 is not built yet, and reflector_step (0.0105 at worst) is in
+       the pending list. The calibration bench's residual is 30.0, 25.7 and 30.8 dB at tt,
+       slow_cold and fast_hot.
    * - R30
      - The widest segments' gate capacitance grew by half behind an unchanged tap string, so a
        code step settles more slowly and the search may end off target at slow_cold.
      - medium
      - A lower-impedance DAC and gate network, or a follower on the wide gates.
-     - chain_settling of the calibration bench, in the pending list. The quarter-impedance
-       DAC and gate network of doc/failures.rst is not taken yet.
+     - chain_settling of the calibration bench: 4.60, 4.57 and 4.61 ns, in the pending list. The
+       engine locked in 18, 18 and 16 cycles. The quarter-impedance DAC and gate network of
+       doc/failures.rst is not taken yet.
    * - R31
      - The bench LO phase is realigned to each revision of the reflector, so the benches never
        test the 30° axis budget.
      - medium
      - Set the LO phase once at tt with its derivation, and measure the angle at every corner.
-     - The LO phase is set at tt (46.4°, the balance of the I and Q axis errors in the residual
-       bench's axis deck) and axis_error is a row at the three corners. The model's proof at
-       ±30° and ±40° is not built yet.
+     - The LO phase is set once at tt (46.4°, which balances the I and Q axis errors of the
+       residual bench's axis deck at 9.4° and 8.6°), and axis_error is a row at the three corners:
+       9.4°, 23.7° and 21.4°. The model's proof at ±30° and ±40° is not built yet.
    * - R32
      - \|Γin(64,64)\| was 0.096 at fast_hot, below its own row of 0.1, which thins the
        centre-code linearity margin.
      - medium
      - Hold the centre in the large-signal bench, not only in the small-signal fit.
-     - The last search held the centre row in the reach bench itself: 0.106 at fast_hot.
+     - The last search held the centre row in the reach bench itself. The sign-off run gives
+       0.137, 0.158 and 0.120 at tt, slow_cold and fast_hot.
    * - R33
      - The extraction holds no inductance. 20 pH in a termination's return is 3 Ω at 24 GHz, more
        than the 1.6 Ω of the DC block that the change enlarged.

@@ -423,24 +423,35 @@ Reach of the drawn reflector, fourth attempt
    bench and the AC analysis disagree by a few thousandths (see the next note): the windings are
    418 pH at k = 0.655, the line 277 pH and the tuning inductors 260 and 170 pH.
 
-   The reach bench then gives 0.288, 0.285 and 0.289 (tt, slow_cold, fast_hot) and
-   \|Γin(64,64)\| 0.119, 0.136 and 0.106, with linearity at 0.20 dB and 0.56° at most. The price
-   is the step, 0.0092 to 0.0104 against 0.0076 to 0.0085 before.
+   In the sign-off run of commit 396ed36 the reach bench gives 0.290, 0.288 and 0.286 (tt,
+   slow_cold, fast_hot) and \|Γin(64,64)\| 0.137, 0.158 and 0.120, with linearity at 0.12 dB and
+   0.52° at most. The price is the step, 0.0094 to 0.0105 against 0.0076 to 0.0085 before.
 
 Reach bench against an AC analysis
-   The reach bench fits the last three periods of a 0.225 ns transient at a 2.5 ps ceiling. At
-   tt the same deck run for 0.6 and 1.2 ns settles by 0.6 ns, and \|Γin(64,64)\| moves from
-   0.106 to 0.100. At slow_cold the whole walk over 0.6 ns gave a reach of 0.2801 against the
-   bench's 0.2808 for the same netlist. At a 0.5 ps ceiling code (127,0) agrees with an AC
-   analysis within 0.005, and (64,64) reads 0.110 against 0.127 in the AC analysis. The bench
-   keeps its 2 CPU minutes, so its reach carries an error of a few thousandths, and the final
-   search was run on the bench's own deck.
+   The reach bench fits the last three periods of a 0.225 ns transient at a 2.5 ps ceiling. On one
+   netlist of the fourth map the same deck run for 0.6 and 1.2 ns settled by 0.6 ns, with
+   \|Γin(64,64)\| 0.006 lower than the bench's and the reach at slow_cold 0.0007 lower. At a 0.5 ps
+   ceiling code (127,0) agreed with an AC analysis within 0.005, while (64,64) stayed 0.017 below
+   the AC analysis. The bench keeps its 2 CPU minutes, so its reach carries an error of a few
+   thousandths, and the final search was run on the bench's own deck.
+
+Stale refbias netlist in a work tree
+   The benches of the final search and several bench runs of the fourth map were run in a work
+   tree whose build/netlist/refbias.spice came from an earlier experiment with another replica
+   pMOS, because `signoff sim` reads the netlists without rebuilding them. VBP came out 14 mV
+   lower, the level-shifted gates 36 to 47 mV higher, and the reach bench gave 0.288, 0.285 and
+   0.289 and \|Γin(64,64)\| 0.119, 0.136 and 0.106, against the clean clone's 0.290, 0.288, 0.286
+   and 0.137, 0.158, 0.120. Every figure in the documents comes from the clean-clone run. A work
+   tree must be rebuilt with `make all` before its benches are run.
 
 Drawing the fourth map
    With Cm2 cut to 4.4 µm its top plate no longer reached the TopMetal1 join to the through port,
    and LVS found THRU one MIM plate short, so the join now rises from the plate's middle. With Cg3
    at 10.4 µm the N1 risers came 0.9 µm from Cblk's top plate (TM1.b), so Cblk's height now
-   follows the tallest small capacitor.
+   follows the tallest small capacitor. The window of the reflector's own row was moved to the
+   refitted cell before the last search changed the inductors, and the first clean-clone run
+   found the code-127 reflection at 0.360 at fast_hot, below it. The window now brackets the
+   final 0.360 to 0.451.
 
 Local fit on the edge of the code square
    With the drawn reflector the fit of phase 135 was clamped at I code 127, so every code of its

@@ -57,7 +57,7 @@ set ylabel "Im Gamma in"
 set xrange [-0.6:0.6]
 set yrange [-0.6:0.6]
 set object 1 circle at 0,0 size 0.28 fc rgb "gray" lw 1
-plot "@SCRATCH@/reach.txt" using 3:4 with points pt 7 ps 0.4 title "walked codes"
+plot "@SCRATCH@/reach.txt" using 4:5 with points pt 7 ps 0.4 title "walked codes"
 }]
 close $channel
 exec gnuplot $script

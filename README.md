@@ -26,51 +26,51 @@ for Automotive Applications*, section 5.6 (the variable reflector).
 ## Results
 
 Every figure below comes from the sign-off run that .ci/run made on a clean clone of commit
-6389299 (`signoff run signoff/sutleakcal.toml`, which ended with every miss on the pending list),
+396ed36 (`signoff run signoff/sutleakcal.toml`, which ended with every miss on the pending list),
 at the typical, slow_cold and fast_hot corners, with the worst corner named. The reflector and
 both DACs are simulated from their extracted layouts (build/layout/*.pex.spice), every other block
 from its schematic. No figure comes from the model, which is not built yet. signoff/pending lists
-each row that is not met, with its reason.
+each row that is not met, with its reason. In that run the reflector's own configuration failed
+its one row, because the row's window had not followed the last refit of the hybrid. The next
+commit moved the window and changed no deck of the main configuration.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| Residual leakage after the start-up search, whole circuit with its engine, antenna at 205° | at least 25 dB | 16.3 dB | 15.8 dB | fast_hot | missed, pending |
-| Cycles from reset release until both codes settle and hold | at most 32 | LOCKED low | LOCKED low | tt, fast_hot | missed, pending |
-| Comparator input settling after a code change (own row) | at most 4 ns | 4.58 ns | 4.58 ns | tt | missed, pending |
-| Residual leakage at eight antenna phases, codes from the bench's own table search | at least 25 dB | 17.8 dB | 17.3 dB | slow_cold | missed, pending |
-| The same over 8 fixed-seed mismatch samples at tt | at least 25 dB | | 17.1 dB | sample 4 | missed, pending |
-| Reflector reach | at least 0.28 | 0.251 | 0.248 | slow_cold | missed, pending |
-| Change of \|Γin\| from -20 to 0 dBm | at most 0.5 dB | 0.075 dB | 0.084 dB | slow_cold | met |
-| Change of the phase of Γin from -20 to 0 dBm | at most 3° | 0.70° | 1.08° | slow_cold | met |
+| Residual leakage after the start-up search, whole circuit with its engine, antenna at 214° | at least 25 dB | 30.0 dB | 25.7 dB | slow_cold | met |
+| Cycles from reset release until both codes settle and hold | at most 32 | 18 | 18 | tt, slow_cold | met |
+| Comparator input settling after a code change (own row) | at most 4 ns | 4.60 ns | 4.61 ns | fast_hot | missed, pending |
+| Residual leakage at eight antenna phases, codes from the bench's own table search | at least 25 dB | 35.5 dB | 33.6 dB | slow_cold | met |
+| The same over 8 fixed-seed mismatch samples at tt | at least 25 dB | | 33.8 dB | sample 4 | met |
+| Reflector reach | at least 0.28 | 0.290 | 0.286 | fast_hot | met |
+| Change of \|Γin\| from -20 to 0 dBm | at most 0.5 dB | 0.102 dB | 0.121 dB | fast_hot | met |
+| Change of the phase of Γin from -20 to 0 dBm | at most 3° | 0.33° | 0.52° | slow_cold | met |
 | Receiver input 1 dB compression | at least -25 dBm | -20.5 dBm | -21.6 dBm | slow_cold | met |
 | LNA noise figure at 24 GHz, -10 and 85 °C | at most 5.5 dB | 3.72 dB | 4.52 dB | slow_cold, 85 °C | met |
 | LNA stability factor μ, 1 to 100 GHz | at least 1 | 1.20 | 1.18 | slow_cold, 85 °C | met |
 | Bias start-up after the supply ramp | at most 1000 ns | 202 ns | 356 ns | slow_cold | met |
 | Supply power, both supplies | at most 40 mW | 24.0 mW | | tt | met |
-| Axis angle at the IF outputs (own row) | at most 30° | 5.8° | 20.9° | fast_hot | met |
-| Reflector step per code (own row) | at most 0.006 | 0.0081 | 0.0085 | slow_cold | missed, pending |
-| \|Γin(64,64)\| (own row) | at least 0.1 | 0.114 | 0.096 | fast_hot | missed, pending |
+| Axis angle at the IF outputs (own row) | at most 30° | 9.4° | 23.7° | slow_cold | met |
+| Reflector step per code (own row) | at most 0.006 | 0.0101 | 0.0105 | slow_cold | missed, pending |
+| \|Γin(64,64)\| (own row) | at least 0.1 | 0.137 | 0.120 | fast_hot | met |
 | AM-to-PM at -18 dBm (own row) | at most 20° | 4.6° | 6.7° | slow_cold | met |
 | LNA input match S11 (own row) | at most -15 dB | -30.5 dB | -18.3 dB | fast_hot | met |
 | StrongARM decision for 1 mV (own row) | at most 1 ns | 0.65 ns | 0.89 ns | slow_cold | met |
 | Model agreement, logic bench, reset test, flow | | | | | not built, pending |
 
-The drawn reflector reaches less than its schematic did (0.278 at tt), because its shunt fingers
-and MIM bottom plates add capacitance that the shunt inductors can only tune out at a lower, more
-lossy inductance. The targets of three of the eight antenna phases then lie outside its code
-square, which is what the residual rows miss by, and the calibration bench runs at 205°, the
-phase farthest from the drawn reflector's Γin(64,64). On the schematic before the layout the
-residual was 35.1 dB or more at every corner and over the mismatch samples, and the engine locked
-in 26 to 28 cycles at 194°. signoff/reflector.toml and signoff/dac7.toml end SIGNOFF PASS, with no DRC
-violation and an LVS match of each cell and of its merged extraction.
+The drawn reflector's terminations run from a conductance of about 0.03 of the port's at code 0
+to about 6 at code 127. Each ballasted segment has its drain on the port and its rppd ballast from
+source to VS, and the hybrid, the 45° line, the tuning inductors and the 27.5 Ω isolated port were
+fitted on the extracted cell. The price of that span is the step per code, 0.0105 at worst. At
+slow_cold the bench's antenna phase puts the target on the edge of the code square, where the Q
+code ends at 127, and the calibration residual stands 0.7 dB above its limit. signoff/reflector.toml and signoff/dac7.toml end SIGNOFF PASS, with no DRC violation
+and an LVS match of each cell and of its merged extraction.
 
 ![Codes and LOCKED in the calibration run at tt](doc/calibration.png)
 
 ![Reflection over the walked codes at tt](doc/reach.png)
 
-The two plots come from an earlier sign-off run of the first circuit and are not yet redrawn for
-the third reflector map or the drawn reflector. `tclsh doc/plots.tcl build/signoff/sutleakcal/spec` makes them from a
-sign-off run, through gnuplot, which only this script needs. doc/datasheet.rst holds the pins,
+The two plots come from the same sign-off run, and `tclsh doc/plots.tcl build/signoff/sutleakcal/spec`
+makes them from any sign-off run through gnuplot, which only this script needs. doc/datasheet.rst holds the pins,
 the application conditions (the board coupler must isolate at least 40 dB at 24.125 GHz), the
 block figures, the crossed corners and the CPU time of each bench.
 
