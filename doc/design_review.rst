@@ -168,10 +168,11 @@ line of R6.
      - high
      - Run at the phase that the model finds slowest, and until the model exists at the phase
        whose target lies farthest from Γin(64,64) at tt. Print how far each axis travelled.
-     - The calibration bench runs at an antenna phase of 205°, where the target lies farthest from
-       the drawn reflector's Γin(64,64) = (-0.093, -0.054) at tt, and prints how far each axis
-       travelled: at tt the I code moved +45 over a path of 113 codes and the Q code +31 over 137
-       (calibration bench in the sign-off run of commit 6389299, extracted reflector and dac7).
+     - The calibration bench runs at an antenna phase of 214°, within a degree of the phase whose
+       target lies farthest from the drawn reflector's Γin(64,64) = (-0.095, -0.076) at tt
+       (213.2°), and prints how far each axis travelled: at tt the I code moved +31 over a path
+       of 145 codes and the Q code +58 over 122 (calibration bench in the sign-off run of commit
+       396ed36, extracted reflector and dac7).
    * - R16
      - ngspice draws mismatch in the order in which instances expand, so the residual bench's code
        table (canceller alone) and its leakage runs (receiver first) gave the canceller different
@@ -189,8 +190,9 @@ line of R6.
      - high
      - A third map, with graded segments whose turn-on points track the threshold.
      - Third map built: ballasted and DC-coupled segments off at code 0. Reach and linearity
-       benches at three corners. Linearity met (0.12 dB and 1.1° at most); reflector_step stays
-       unmet at 0.0090 after three recorded attempts, in the pending list.
+       benches at three corners. Linearity met (0.12 dB and 0.52° at most on the drawn fourth
+       map); reflector_step stays unmet at 0.0105 after four recorded attempts, in the pending
+       list.
    * - R18
      - The two-inductor lumped hybrid turns its through path by about 8° a pass when every MIM
        capacitor is 10 % high, so the axes turn by about 16° after two passes, and by 51° in all at
@@ -198,8 +200,9 @@ line of R6.
      - high
      - Choose the hybrid by its two-pass phase over the MIM corners as well as by its reach.
      - Coupled-inductor hybrid. The reflector's axes turn by -9.0°/+8.4° (I) and -11.6°/+11.8°
-       (Q) at slow_cold and fast_hot against tt, inside ±12°, and the axis_error row reads 5.2°,
-       19.5° and 20.0° at tt, slow_cold and fast_hot (residual bench).
+       (Q) at slow_cold and fast_hot against tt on the third map's schematic, inside ±12°. On the
+       drawn fourth map the axis_error row reads 9.4°, 23.7° and 21.4° at tt, slow_cold and
+       fast_hot (residual bench in the sign-off run of commit 396ed36).
    * - R19
      - AM-to-PM was measured at -18 dBm, while RFIN reaches about -11 dBm during the search.
      - medium
@@ -210,9 +213,9 @@ line of R6.
      - The calibration bench took 43 CPU minutes a corner, and the whole CI 295.
      - medium
      - At most 20 CPU minutes a corner, the residual bench at most 5 a run, the whole CI under 180.
-     - CPU time of each bench and of the whole CI in the datasheet. Calibration takes 22.8 CPU
-       minutes a run and the residual bench 5.8, both over their budgets and in the pending
-       list, and the sign-off run about 160 CPU minutes in all.
+     - CPU time of each bench and of the whole CI in the datasheet. Calibration takes about 24
+       CPU minutes a run, over its budget and in the pending list, the residual bench 3.3 a run,
+       and the clean-clone .ci/run of commit 396ed36 128 CPU minutes in all.
    * - R21
      - A geometric conductance map that is symmetric about the code centre puts Γin(64,64) near
        0.004, where the centre-code linearity row allows only 0.0002 of change. Moving that centre
@@ -220,8 +223,9 @@ line of R6.
      - high
      - A law uniform in Γin, g = (1 - x)/(1 + x) with x linear in code, and (64,64) at about 0.1 on
        the diagonal.
-     - The centre_gamma row: 0.108, 0.135 and 0.090 at tt, slow_cold and fast_hot, missed at
-       fast_hot and in the pending list.
+     - The centre_gamma row: 0.137, 0.158 and 0.120 at tt, slow_cold and fast_hot on the drawn
+       fourth map (sign-off run of commit 396ed36), and 0.099 at the crossed ff, bcs, -10 °C
+       corner (crossed-reflector in the pending list).
    * - R22
      - The axis-angle sum did not close. The lna was allowed ±10° against ±8° in the sum, its input
        match of -10 dB moves the loop phase by ±4.4° with the antenna phase, the 45° line turns the

@@ -470,7 +470,10 @@ Calibration at the drawn reflector's farthest phase
    fast_hot, with the codes 4 to 6 codes off and the residual at 15.8 to 16.3 dB, and rose after
    29 cycles at slow_cold. At 194° the same tree locks at tt in 29 cycles with 22.7 dB. The sign
    loops circle the target, and the per-axis holds are either taken off target or not both taken,
-   which is the engine's fault of design review R23 and R24. Its rework is the fix.
+   which is the engine's fault of design review R23 and R24. Its rework is the fix. With the
+   fourth map the bench runs at 214°, and the same engine locks after 18, 18 and 16 cycles (tt,
+   slow_cold, fast_hot) with 30.0, 25.7 and 30.8 dB. The per-axis holds remain, so R23's fault
+   of drift followed one way only remains too.
 
 Drawing the reflector
    The first cuts of layout/reflector.tcl failed DRC or LVS in these ways, each mended in the
