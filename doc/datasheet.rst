@@ -56,7 +56,8 @@ Application conditions
 
 The board coupler must isolate at least 40 dB at 24.125 GHz, because a reflector reach of 0.28
 covers the antenna's 0.251 and a coupler leakage of at most 0.021 referred to the reflector. The
-drawn reflector reaches 0.285 to 0.289 over the three corners. The antenna must have a return loss of 12 dB or better. Release RST_N once the supplies are up. The
+drawn reflector reaches 0.286 to 0.290 over the three corners (extracted, sign-off run of commit
+396ed36). The antenna must have a return loss of 12 dB or better. Release RST_N once the supplies are up. The
 engine waits for BIAS_OK from the bias cell, so an early release is safe, and the 32-cycle figure
 counts from the later of the two.
 
@@ -245,10 +246,13 @@ Bench CPU time
 
 The whole of .ci/run on a clean clone of commit 396ed36, with an empty HOME, took 128.0 CPU
 minutes of user time and 1.0 of system time, in 22 minutes 56 s on eight cores, against the 180
-CPU minutes allowed, while other simulations shared the machine. Earlier clean-clone runs took
-147.0 and 158.5 CPU minutes (commits 6389299 and d5b06e1). The table gives each bench's share.
+CPU minutes allowed, while other simulations shared the machine. A clean-clone run of commit
+519fa92, which changes only documents and the reflector's own row window, took 122.0 and 0.9 CPU
+minutes in 21 minutes 35 s with the same figures. Earlier clean-clone runs took 147.0 and 158.5
+CPU minutes (commits 6389299 and d5b06e1). The table gives each bench's share.
 The residual figure is the CPU that the bench itself summed for ngspice over its eleven runs in
-the run of commit 396ed36. The calibration figure is a `signoff sim` run of its own at tt, and
+the run of commit 396ed36. The calibration figure is a `signoff sim` run of its own at tt, in a work tree whose refbias
+netlist was stale (doc/failures.rst), which changes the figures but not the number of time points, and
 the other benches' figures are `signoff sim` runs of commit 720da2c, whose decks have not changed
 since apart from the reflector's netlist. Both kinds of run were measured with /usr/bin/time on an
 eight-core machine that ran other simulations at the same time, so they are somewhat high.

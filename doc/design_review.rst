@@ -301,7 +301,8 @@ reviewer's findings.
      - high
      - Refit on the final netlist against the reach bench itself at the three corners, and keep a
        margin.
-     - The last search ran the reach bench's edge codes at the three corners. In the sign-off run
+     - The last search ran the reach bench's edge codes at the three corners, in a work tree whose
+       refbias netlist was stale (doc/failures.rst). In the sign-off run
        of commit 396ed36 the reach bench gives 0.290, 0.288 and 0.286 at tt, slow_cold and
        fast_hot. At the crossed corners it falls to 0.237 and 0.263 at 85 °C with the MIMs at their
        largest (crossed-reflector in the pending list).

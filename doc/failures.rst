@@ -418,7 +418,10 @@ Reach of the drawn reflector, fourth attempt
    three corners, with the isolated port's rppd among the variables, and ends at 27.5 Ω, about
    0.01 of reach more than 50 Ω with these lossy windings. At 66 µm Cblk's top plate coupled 2 fF
    from each port to REFL, so it stays at 52 µm. Flipping CcI's bottom plate to the port side
-   was studied and gave no reach once CcI had grown, so it was not drawn. The last values came
+   was studied and gave no reach once CcI had grown, so it was not drawn. A lumped branch-line
+   hybrid, whose ports take about 2.4 of the port's susceptance and would need no tuning
+   inductors, was fitted in the same nodal model and reached only 0.15 to 0.19, with its axes at
+   71° to 106° apart over the corners, so it was dropped. The last values came
    from a search that ran the reach bench's own edge codes at the three corners, because the
    bench and the AC analysis disagree by a few thousandths (see the next note): the windings are
    418 pH at k = 0.655, the line 277 pH and the tuning inductors 260 and 170 pH.
@@ -443,6 +446,11 @@ Stale refbias netlist in a work tree
    0.289 and \|Γin(64,64)\| 0.119, 0.136 and 0.106, against the clean clone's 0.290, 0.288, 0.286
    and 0.137, 0.158, 0.120. Every figure in the documents comes from the clean-clone run. A work
    tree must be rebuilt with `make all` before its benches are run.
+
+Reach plot read from the wrong columns
+   doc/plots.tcl plotted columns 3 and 4 of the reach walk, written when the walk had four columns.
+   Since the walk gained its kind column, the plot showed code kind against the real part. It now
+   reads columns 4 and 5.
 
 Drawing the fourth map
    With Cm2 cut to 4.4 µm its top plate no longer reached the TopMetal1 join to the through port,

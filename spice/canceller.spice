@@ -10,10 +10,10 @@ Xdacq DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 GQ VDD VSS dac7
 Cwi GI VSS 15f
 Cwq GQ VSS 15f
 
-* Hybrid of two coupled windings, 50 ohm ports
+* Hybrid of two coupled windings, fitted with the drawn cell on the three corners for the largest reach
 Xhybrid N1 THRU CPL ISO ind_coupled l=418p k=0.655
 
-* 45 degree line to the Q termination
+* 45 degree line to the Q termination, shortened with the hybrid fit
 Xline CPL QT ind_q15 l=277p
 
 * Shunt inductors tune out the drawn termination's capacitance beyond the port's, which includes
