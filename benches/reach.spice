@@ -1,16 +1,13 @@
 reflector reach and code steps
 
 .include "$ROOT/spice/canceller.spice"
-* Use trapezoidal steps, because gear at a few ps damps the 24 GHz wave and biases the fit
-.option method=trap reltol=3e-3
 
 Vdd vdd 0 {vdd}
 .csparam supply = {vdd}
 
-* Board coupler port, 50 ohm, -3.3 dBm available
-Vrf source 0 sin(0 0.4325 24.125e9)
-Rsource source port 50
-Vsense port refl 0
+* Board coupler port, 50 ohm, 1 V open circuit
+Vrf source 0 dc 0 ac 1
+Rsource source refl 50
 
 * Code bits as static logic levels through a driver's resistance
 Vi0 ei0 0 0
@@ -44,13 +41,11 @@ Rq6 eq6 dq6 2k
 
 Xcanceller refl di0 di1 di2 di3 di4 di5 di6 dq0 dq1 dq2 dq3 dq4 dq5 dq6 vdd 0 canceller
 
-* Start the bias loops near their solution, which spares gmin stepping at every code
+* Start the bias loops near their typical solution, which spares gmin stepping at tt
 .nodeset v(xcanceller.vbp)=0.68 v(xcanceller.vs)=0.11 v(xcanceller.vsu)=0.3
 
 .control
-set wr_singlescale
-set wr_vecnames
-save v(refl) i(vsense)
+save refl
 let high = supply
 let oldi = vector(7)*0
 let oldq = vector(7)*0
@@ -104,11 +99,12 @@ while n <= last
     end
   end
 
-* Start from the operating point and fit the last 3 periods; a 2.5 ps step is coarse for 24 GHz,
-* but neighbouring codes share its error, and the whole walk must stay within 2 CPU minutes
-  tran 2.5p 0.225n 0 2.5p
-  wrdata reach_$&n v(refl) i(vsense)
-  echo "$&n $&ci $&cq $&kind" >> reach_codes.txt
+* Solve the carrier at this code's operating point
+  ac lin 1 24.125e9 24.125e9
+  let gamma = 2*v(refl) - 1
+  let gre = real(gamma)
+  let gim = imag(gamma)
+  echo "$&n $&ci $&cq $&kind $&gre $&gim" >> reach_codes.txt
   destroy all
   setplot const
   let n = n + 1

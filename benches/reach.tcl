@@ -7,25 +7,27 @@ namespace eval reach {
     variable inside 0.28
 }
 
-# Parse the code list: walk index, I code, Q code, kind (0 edge, 1 I line, 2 Q line)
+# Parse the walk: index, I code, Q code, kind (0 edge, 1 I line, 2 Q line), Gamma re and im
 proc reach::walk {text} {
     set walk {}
     set number 0
     foreach line [split [string trim $text] \n] {
         incr number
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 4} {
-            error "code list line $number has [llength $fields] fields, expected 4"
+        if {[llength $fields] != 6} {
+            error "walk line $number has [llength $fields] fields, expected 6"
         }
         foreach field $fields {
             if {![string is double -strict $field]} {
-                error "code list line $number has a bad number '$field'"
+                error "walk line $number has a bad number '$field'"
             }
         }
-        lappend walk [lmap field $fields {expr {int($field)}}]
+        lassign $fields n ci cq kind re im
+        lappend walk [list [expr {int($n)}] [expr {int($ci)}] [expr {int($cq)}] [expr {int($kind)}] \
+            [expr {double($re)}] [expr {double($im)}]]
     }
     if {[llength $walk] == 0} {
-        error "the code list is empty"
+        error "the walk is empty"
     }
     return $walk
 }
@@ -87,32 +89,20 @@ proc reach::figures {table} {
 }
 
 proc reach::main {folder} {
-    set frequency 24.125e9
-    set periods 3
+    variable inside
 
-    # Read the code walk that the deck wrote
-    set index [file join $folder reach_codes.txt]
-    if {![file readable $index]} {
-        error "no code list in $folder"
+    # Read the walk that the deck wrote
+    set path [file join $folder reach_codes.txt]
+    if {![file readable $path]} {
+        error "no walk in $folder"
     }
-    set channel [open $index r]
+    set channel [open $path r]
     set walk [reach::walk [read $channel]]
     close $channel
-    puts stderr "reach: fitting [llength $walk] codes"
-
-    # Fit the reflection at every code over its last whole periods
-    set table {}
-    foreach entry $walk {
-        lassign $entry n ci cq kind
-        set waves [phasor::read [file join $folder reach_$n]]
-        set times [phasor::column $waves time]
-        set from [expr {[lindex $times end] - $periods/$frequency - 1e-15}]
-        set v [phasor::fit $times [phasor::column $waves v(refl)] $frequency $from]
-        set i [phasor::fit $times [phasor::column $waves i(vsense)] $frequency $from]
-        lappend table [list $ci $cq $kind {*}[phasor::gamma $v $i 50.0]]
-    }
+    puts stderr "reach: [llength $walk] codes read"
 
     # Keep the table beside the run
+    set table [lmap entry $walk {lrange $entry 1 end}]
     set channel [open [file join $folder reach_gamma.txt] w]
     foreach row $table {
         puts $channel [format "%d %d %d %.6f %.6f" {*}$row]
@@ -120,7 +110,7 @@ proc reach::main {folder} {
     close $channel
 
     set figures [reach::figures $table]
-    puts stderr "reach: [dict get $figures steps] steps inside |gamma| <= $reach::inside"
+    puts stderr "reach: [dict get $figures steps] steps inside |gamma| <= $inside"
     puts [format "radius = %.5f" [dict get $figures radius]]
     puts [format "step_max = %.5f" [dict get $figures step_max]]
     puts [format "centre_gamma = %.5f" [dict get $figures centre]]

@@ -24,21 +24,33 @@ proc uniform_table {step {swap 0}} {
     return $table
 }
 
-test walk-1 {a code list parses into integers} -body {
-    reach::walk "0 0 0 0\n1 16 0 0\n"
-} -result {{0 0 0 0} {1 16 0 0}}
+# Write a table as the deck writes its walk
+proc write_walk {folder table} {
+    set channel [open [file join $folder reach_codes.txt] w]
+    set n 0
+    foreach row $table {
+        lassign $row ci cq kind re im
+        puts $channel [format "%d %d %d %d %.6f %.6f" $n $ci $cq $kind $re $im]
+        incr n
+    }
+    close $channel
+}
+
+test walk-1 {a walk parses into codes and reflections} -body {
+    reach::walk "0 0 0 0 -0.3 -0.29\n1 16 0 0 -0.262205 -0.3\n"
+} -result {{0 0 0 0 -0.3 -0.29} {1 16 0 0 -0.262205 -0.3}}
 
 test walk-2 {a garbled line fails} -body {
-    reach::walk "0 0 0 0\n1 sixteen 0 0\n"
+    reach::walk "0 0 0 0 -0.3 -0.3\n1 sixteen 0 0 -0.26 -0.3\n"
 } -returnCodes error -match glob -result {*bad number*}
 
-test walk-3 {a short line fails} -body {
-    reach::walk "0 0 0\n"
-} -returnCodes error -match glob -result {*3 fields*}
+test walk-3 {a line without its reflection fails} -body {
+    reach::walk "0 0 0 0\n"
+} -returnCodes error -match glob -result {*4 fields, expected 6}
 
-test walk-4 {an empty list fails} -body {
+test walk-4 {an empty walk fails} -body {
     reach::walk "\n"
-} -returnCodes error -result {the code list is empty}
+} -returnCodes error -result {the walk is empty}
 
 test figures-1 {a square of half side 0.3 has radius 0.3 and the step of its lines} -body {
     set f [reach::figures [uniform_table [expr {0.6/127}]]]
@@ -60,17 +72,25 @@ test figures-4 {a line with a missing code fails} -body {
     reach::figures [lreplace $table 40 40]
 } -returnCodes error -match glob -result {line 1 holds 127 codes*}
 
-test main-1 {a missing code file fails} -body {
+test main-1 {a missing walk fails} -body {
     set folder [makeDirectory reach-empty]
     reach::main $folder
-} -returnCodes error -match glob -result {no code list*}
+} -returnCodes error -match glob -result {no walk*}
 
-test main-2 {a missing waveform fails} -body {
-    set folder [makeDirectory reach-partial]
-    set channel [open [file join $folder reach_codes.txt] w]
-    puts $channel "0 0 0 0"
-    close $channel
+test main-2 {a whole walk gives the three figures and keeps its table} -body {
+    set folder [makeDirectory reach-whole]
+    write_walk $folder [uniform_table 0.009]
     reach::main $folder
-} -returnCodes error -match glob -result {*cannot read*}
+    set channel [open [file join $folder reach_gamma.txt] r]
+    set rows [llength [split [string trim [read $channel]] \n]]
+    close $channel
+    set rows
+} -result 260 -output "radius = 0.30000\nstep_max = 0.00900\ncentre_gamma = 0.02014\n"
+
+test main-3 {a walk cut short fails} -body {
+    set folder [makeDirectory reach-short]
+    write_walk $folder [lrange [uniform_table 0.005] 0 end-1]
+    reach::main $folder
+} -returnCodes error -match glob -result {line 2 holds 127 codes*}
 
 cleanupTests
