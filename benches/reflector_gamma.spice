@@ -16,10 +16,10 @@ Rsource source refl 50
 Xreflector refl gi gq n1 thru cpl iso qt vs vsu vbp vdd 0 reflector
 
 * Wire the hybrid, the 45 degree line and the tuning inductors as the canceller does
-Xhybrid n1 thru cpl iso ind_coupled l=418p k=0.655
-Xline cpl qt ind_q15 l=277p
-Xtunei thru vs ind_q15 l=260p
-Xtuneq qt vs ind_q15 l=170p
+Xhybrid n1 thru cpl iso ind_coupled l=415p k=0.668
+Xline cpl qt ind_q15 l=281p
+Xtunei thru vs ind_q15 l=268p
+Xtuneq qt vs ind_q15 l=168p
 
 .control
 ac lin 1 24.125e9 24.125e9

@@ -10,14 +10,15 @@ Xdacq DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 GQ VDD VSS dac7
 Cwi GI VSS 15f
 Cwq GQ VSS 15f
 
-* Hybrid of two coupled windings, fitted with the drawn cell on the three corners for the largest reach
-Xhybrid N1 THRU CPL ISO ind_coupled l=418p k=0.655
+* Hybrid of two coupled windings, fitted at 24.125 GHz on the drawn cell at the three corners for the largest reach
+Xhybrid N1 THRU CPL ISO ind_coupled l=415p k=0.668
 
-* 45 degree line to the Q termination, shortened with the hybrid fit
-Xline CPL QT ind_q15 l=277p
+* 45 degree line to the Q termination, fitted with the hybrid
+Xline CPL QT ind_q15 l=281p
 
 * Shunt inductors tune out the drawn termination's capacitance beyond the port's, which includes
-* the shunt fingers' drain-to-source coupling. They return to VS, so no DC flows.
-Xtunei THRU VS ind_q15 l=260p
-Xtuneq QT VS ind_q15 l=170p
+* the shunt fingers' drain-to-source coupling, and were fitted with the hybrid. They return to VS,
+* so no DC flows.
+Xtunei THRU VS ind_q15 l=268p
+Xtuneq QT VS ind_q15 l=168p
 .ends canceller
