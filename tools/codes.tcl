@@ -51,11 +51,11 @@ proc codes::farthest_phase {gamma pass leak} {
     return [expr {fmod($degrees + 360.0, 360.0)}]
 }
 
-# Reflection at REFL that nulls the wave toward RFIN of a board as simulated
+# Wave toward RFIN of a board as simulated, as alpha + beta Gamma for a reflection Gamma at REFL
 #
-# The wave is alpha + beta Gamma for any reflection Gamma at REFL, so two runs fix it: matched,
-# with REFL in z0, and loaded, with REFL in a resistor of the given value.
-proc codes::board_target {matched loaded resistance {z0 50.0}} {
+# Two runs fix it: matched, with REFL in z0, and loaded, with REFL in a resistor of the given
+# value. Returns {alpha_re alpha_im beta_re beta_im}.
+proc codes::board_line {matched loaded resistance {z0 50.0}} {
     foreach pair [list $matched $loaded] {
         if {[llength $pair] != 2 || ![string is double -strict [lindex $pair 0]] ||
             ![string is double -strict [lindex $pair 1]]} {
@@ -70,10 +70,16 @@ proc codes::board_target {matched loaded resistance {z0 50.0}} {
     lassign $loaded lr li
     set br [expr {($lr - $ar)/$gamma}]
     set bi [expr {($li - $ai)/$gamma}]
-    set size [expr {$br*$br + $bi*$bi}]
-    if {$size < 1e-30} {
+    if {$br*$br + $bi*$bi < 1e-30} {
         error "codes: the load does not change the wave, so the board has no path through REFL"
     }
+    return [list $ar $ai $br $bi]
+}
+
+# Reflection at REFL that nulls the wave toward RFIN of a board as simulated
+proc codes::board_target {matched loaded resistance {z0 50.0}} {
+    lassign [codes::board_line $matched $loaded $resistance $z0] ar ai br bi
+    set size [expr {$br*$br + $bi*$bi}]
     return [list [expr {-($ar*$br + $ai*$bi)/$size}] [expr {-($ai*$br - $ar*$bi)/$size}]]
 }
 

@@ -4,6 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools phasor.tcl]
 source [file join $root tools codes.tcl]
 source [file join $root tools measure.tcl]
+source [file join $root tools engine.tcl]
 
 set frequency 24.125e9
 
@@ -31,6 +32,25 @@ set rounds 4
 # Pattern walk: from how far off a phase walks, and at most how many rounds
 set walk_from 0.005
 set walks 10
+
+# IF records of a mismatch sample, averaged from if_from to their end. The IF outputs start
+# from an operating point with the LO off, and after 1.5 ns they and their differences lie
+# within about 1 mV of their values at 4 ns, against code steps of 8 mV or more at the IF.
+set if_record 2.0e-9
+set if_from 1.5e-9
+
+# Keep the comparator clock low through every IF record, so that no kickback lands in its average
+set clock_hold 10n
+
+# Offset search: half span around the receiver's own offset, and bisection steps (0.25 mV)
+set offset_span 0.032
+set offset_steps 8
+
+# Estimates of Gamma: the nearest codes of a local fit, how far from a measured code it may
+# be used, and the bound on rounds of measurements before the engine's decisions must stand
+set neighbours 6
+set near 2.0
+set engine_rounds 8
 
 # Codes measured so far, as "ci cq" -> {re im}, and the CPU spent in ngspice
 set measured [dict create]
@@ -63,6 +83,7 @@ proc deck_head {title} {
         ".include \"$root/benches/models/coupler.spice\"" \
         ".include \"$root/benches/models/antenna.spice\"" \
         ".include \"$root/benches/models/lo.spice\"" \
+        ".include \"$root/benches/models/clock.spice\"" \
         ".option method=trap" \
         ".csparam supply = {vdd}" \
         "Vcc vcc 0 {vcc}" \
@@ -202,6 +223,7 @@ proc board_targets {phases} {
             lappend pair [phasor::fit $times [phasor::column $waves v(xcoupler_${phase}_$load.e4)] $frequency $settled]
         }
         dict set targets $phase [codes::board_target {*}$pair 25]
+        dict set ::boards $phase [codes::board_line {*}$pair 25]
     }
     return $targets
 }
@@ -243,18 +265,24 @@ proc entry {codes} {
 # Leakage at RFIN with the canceller at fixed codes, against REFL and RFIN ended in 50 ohm
 #
 # Both are the wave that leaves the coupler toward RFIN, so the receiver's own input match
-# cancels. Returns the residual in dB and the canceller's reflection in the circuit.
-proc leakage {phase codes} {
-    global frequency record settled ceiling
+# cancels. Returns the residual in dB and the canceller's reflection in the circuit. In a
+# mismatch sample the clock buffer and comparators follow the receiver, the record runs on to
+# settle the IF outputs, and the IF outputs and the wave over their window are returned too.
+proc leakage {phase codes {sample 0}} {
+    global frequency record settled ceiling if_record if_from clock_hold
     set text [deck_head "residual leakage at antenna phase $phase"]
     append text \n [canceller refl]
     append text \n "Xlo loip loin loqp loqn 0 lo_source"
     append text \n "Xtx tx 0 transmitter rise=1p"
     append text \n "Xcoupler tx ant refl rfin 0 coupler"
     append text \n "Xantenna ant 0 antenna phase=$phase"
-    append text \n "Xrx rfin loip loin loqp loqn ifip ifin ifqp ifqn ok vcc vdd 0 receiver"
-    foreach node {ifip ifin ifqp ifqn} {
-        append text \n "C$node $node 0 0.5p"
+    if {$sample} {
+        append text \n [receiver_block $clock_hold]
+    } else {
+        append text \n "Xrx rfin loip loin loqp loqn ifip ifin ifqp ifqn ok vcc vdd 0 receiver"
+        foreach node {ifip ifin ifqp ifqn} {
+            append text \n "C$node $node 0 0.5p"
+        }
     }
     append text \n "Xtx_ref tx_ref 0 transmitter rise=1p"
     append text \n "Xcoupler_ref tx_ref ant_ref refl_ref rfin_ref 0 coupler"
@@ -262,14 +290,311 @@ proc leakage {phase codes} {
     append text \n "Rrefl_ref refl_ref 0 50" \n "Rrfin_ref rfin_ref 0 50"
     append text \n ".control" \n "set wr_singlescale" \n "set wr_vecnames"
     append text \n [set_bits {*}$codes]
-    append text \n "save v(xcoupler.e4) v(xcoupler_ref.e4) v(port) i(vsense)"
-    append text \n "tran 1p $record 0 $ceiling"
-    append text \n "wrdata leak$phase v(xcoupler.e4) v(xcoupler_ref.e4) v(port) i(vsense)" \n ".endc" \n ".end"
+    set vectors {v(xcoupler.e4) v(xcoupler_ref.e4) v(port) i(vsense)}
+    if {$sample} {
+        append text \n "save $vectors v(ifip) v(ifin) v(ifqp) v(ifqn)"
+        append text \n "tran 1p $if_record 0 $ceiling"
+        append text \n "let vi = v(ifip) - v(ifin)" \n "let vq = v(ifqp) - v(ifqn)"
+        lappend vectors vi vq
+    } else {
+        append text \n "save $vectors"
+        append text \n "tran 1p $record 0 $ceiling"
+    }
+    append text \n "wrdata leak$phase $vectors" \n ".endc" \n ".end"
     set waves [simulate leak$phase $text leak$phase]
+
     set times [phasor::column $waves time]
-    set cancelled [phasor::magnitude [phasor::fit $times [phasor::column $waves v(xcoupler.e4)] $frequency $settled]]
-    set uncancelled [phasor::magnitude [phasor::fit $times [phasor::column $waves v(xcoupler_ref.e4)] $frequency $settled]]
-    return [list [expr {20*log10($uncancelled/$cancelled)}] [port_gamma $waves]]
+    if {!$sample} {
+        set cancelled [phasor::magnitude [phasor::fit $times [phasor::column $waves v(xcoupler.e4)] $frequency $settled]]
+        set uncancelled [phasor::magnitude [phasor::fit $times [phasor::column $waves v(xcoupler_ref.e4)] $frequency $settled]]
+        return [list [expr {20*log10($uncancelled/$cancelled)}] [port_gamma $waves]]
+    }
+
+    # Fit the residual over the same window as the code table, and the IF outputs at the end
+    set fitted {}
+    foreach name {v(xcoupler.e4) v(xcoupler_ref.e4) v(port) i(vsense)} {
+        lassign [slice $times [phasor::column $waves $name] 0 $record] t v
+        lappend fitted [phasor::fit $t $v $frequency $settled]
+    }
+    lassign $fitted cancelled uncancelled port current
+    set db [expr {20*log10([phasor::magnitude $uncancelled]/[phasor::magnitude $cancelled])}]
+    return [list $db [phasor::gamma $port $current] [list [window_mean $waves vi] [window_mean $waves vq]] \
+        [phasor::fit $times [phasor::column $waves v(xcoupler.e4)] $frequency $if_from]]
+}
+
+# Receiver, clock buffer and comparators behind the canceller
+#
+# ngspice draws mismatch in the order in which instances expand, so every deck of a sample
+# places these after the canceller and in the order of spice/sutleakcal.spice. The series
+# sources shift the comparator inputs for the offset search and stay at 0 V elsewhere.
+proc receiver_block {clock_delay} {
+    set lines [list "Xrx rfin loip loin loqp loqn ifip ifin ifqp ifqn ok vcc vdd 0 receiver"]
+    foreach node {ifip ifin ifqp ifqn} {
+        lappend lines "C$node $node 0 0.5p" "Vshift$node c$node $node 0"
+    }
+    lappend lines "Xclock clk 0 smooth_clock vhigh={vdd} delay=$clock_delay" \
+        "Xbuffer clk clki clkq vdd 0 clkbuf" \
+        "Xcomparator_i cifip cifin clki deci decib vdd 0 strongarm" \
+        "Xcomparator_q cifqp cifqn clkq decq decqb vdd 0 strongarm"
+    return [join $lines \n]
+}
+
+# Mean of one vector of a record over the IF window
+proc window_mean {waves name} {
+    global if_from
+    set times [phasor::column $waves time]
+    lassign [slice $times [phasor::column $waves $name] $if_from [lindex $times end]] - values
+    if {[llength $values] < 10} {
+        error "residual: too few points of $name after [format %g $if_from] s"
+    }
+    return [expr {[tcl::mathop::+ {*}$values]/[llength $values]}]
+}
+
+# IF model of the receiver, IF = o + K e, from a tone at RFIN through 50 ohm
+#
+# The first run has no tone and gives the offsets with the LO running. The tone phasors are
+# fitted from the source itself, so they share the convention of the wave at the coupler.
+proc fit_receiver {amplitude} {
+    global frequency ceiling if_record if_from clock_hold
+    set text [deck_head "receiver IF model"]
+    append text \n [canceller refl] \n "Rrefl refl 0 50"
+    append text \n "Xlo loip loin loqp loqn 0 lo_source"
+    append text \n "Vtone tone 0 sin(0 0 $frequency 0 0 0)" \n "Rtone tone rfin 50"
+    append text \n [receiver_block $clock_hold]
+    append text \n ".control" \n "set wr_singlescale" \n "set wr_vecnames"
+    append text \n [set_bits 64 64]
+    append text \n "save v(tone) v(ifip) v(ifin) v(ifqp) v(ifqn)"
+    set runs [list 0 0 $amplitude 0 $amplitude 90]
+    set index 0
+    foreach {size degrees} $runs {
+        append text \n "alter @vtone\[sin\] = \[ 0 [format %.6g $size] $frequency 0 0 $degrees \]"
+        append text \n "tran 1p $if_record 0 $ceiling"
+        append text \n "let vi = v(ifip) - v(ifin)" \n "let vq = v(ifqp) - v(ifqn)"
+        append text \n "wrdata receiver_$index v(tone) vi vq" \n "destroy all"
+        incr index
+    }
+    append text \n ".endc" \n ".end"
+    simulate receiver $text {}
+
+    set samples {}
+    for {set index 0} {$index < 3} {incr index} {
+        set waves [phasor::read [file join $::work receiver_$index]]
+        set wave [phasor::fit [phasor::column $waves time] [phasor::column $waves v(tone)] $frequency $if_from]
+        lappend samples [list {*}$wave [window_mean $waves vi] [window_mean $waves vq]]
+        say [format "receiver run %d: wave (%.2f, %.2f) mV, IF (%.2f, %.2f) mV" $index \
+            {*}[lmap value [lindex $samples end] {expr {1e3*$value}}]]
+    }
+    return [engine::affine_fit $samples]
+}
+
+# Offsets of both comparators with the clock running, by bisection on a DC input shift
+#
+# The LO is off, so each comparator sees the receiver's own DC output plus the shift. Each
+# step starts from an operating point, at which the I comparator's latch is metastable because
+# CLK low makes it evaluate. The I decision is therefore taken at the falling edge of CLK at
+# 6 ns, after the rising edge at 1 ns has reset it, and the Q decision at that rising edge.
+proc comparator_offsets {} {
+    global offset_span offset_steps
+    set text [deck_head "comparator offsets"]
+    append text \n [canceller refl] \n "Rrefl refl 0 50"
+    append text \n "Xlo loip loin loqp loqn 0 lo_source amplitude=0" \n "Rrfin rfin 0 50"
+    append text \n [receiver_block 1n]
+    append text \n ".control"
+    append text \n [set_bits 64 64]
+    append text \n "save v(deci) v(decq) v(ifip) v(ifin) v(ifqp) v(ifqn)"
+    append text \n "let own = vector(2)" \n "let bounds = vector(4)" \n "let half = supply/2"
+    append text \n "op"
+    append text \n "let const.own\[0\] = v(ifip) - v(ifin)" \n "let const.own\[1\] = v(ifqp) - v(ifqn)"
+    append text \n "destroy all"
+    append text \n "let bounds\[0\] = -own\[0\] - $offset_span" \n "let bounds\[1\] = -own\[0\] + $offset_span"
+    append text \n "let bounds\[2\] = -own\[1\] - $offset_span" \n "let bounds\[3\] = -own\[1\] + $offset_span"
+    append text \n "let step = 0"
+    append text \n "while step < $offset_steps"
+    append text \n [join {
+        {  let shift_i = (bounds[0] + bounds[1])/2}
+        {  let shift_q = (bounds[2] + bounds[3])/2}
+        {  let up_i = shift_i/2}
+        {  let down_i = -shift_i/2}
+        {  let up_q = shift_q/2}
+        {  let down_q = -shift_q/2}
+        {  alter vshiftifip dc = up_i}
+        {  alter vshiftifin dc = down_i}
+        {  alter vshiftifqp dc = up_q}
+        {  alter vshiftifqn dc = down_q}
+        {  tran 10p 8.5n 0 50p}
+        {  let last = length(v(deci)) - 1}
+        {  let decision_i = v(deci)[last]}
+        {  let decision_q = v(decq)[last]}
+        {  echo "offset step $&const.step: shift $&const.shift_i $&const.shift_q V, decisions $&decision_i $&decision_q"}
+        {  if decision_i > const.half}
+        {    let const.bounds[1] = const.shift_i}
+        {  else}
+        {    let const.bounds[0] = const.shift_i}
+        {  end}
+        {  if decision_q > const.half}
+        {    let const.bounds[3] = const.shift_q}
+        {  else}
+        {    let const.bounds[2] = const.shift_q}
+        {  end}
+        {  destroy all}
+        {  let step = step + 1}
+        {end}
+    } \n]
+    append text \n "echo \"offsets $&own $&bounds\""
+    append text \n ".endc" \n ".end"
+    simulate offsets $text {}
+
+    set channel [open [file join $::work offsets.log] r]
+    set log [read $channel]
+    close $channel
+    set number {([-+0-9.eE]+)}
+    if {![regexp -line "^\"?offsets [join [lrepeat 6 $number] { }]\"?\\s*\$" $log - own_i own_q low_i high_i low_q high_q]} {
+        error "residual: the offset search printed no result (see offsets.log)"
+    }
+
+    # Refuse a search that never saw both decisions, because its offset lies outside the span
+    set offsets {}
+    foreach axis {i q} {
+        set own [set own_$axis]
+        set low [set low_$axis]
+        set high [set high_$axis]
+        if {$low <= -$own - $offset_span + 1e-9 || $high >= -$own + $offset_span - 1e-9} {
+            error [format "residual: the %s comparator's offset lies beyond %.0f mV of the receiver's own" \
+                [string toupper $axis] [expr {1e3*$offset_span}]]
+        }
+        lappend offsets [expr {$own + ($low + $high)/2}]
+    }
+    say [format "comparator offsets: I %.2f mV, Q %.2f mV, within %.2f mV (receiver with the LO off: %.2f, %.2f mV)" \
+        {*}[lmap value [concat $offsets [expr {2*$offset_span/2**$offset_steps}] $own_i $own_q] {expr {1e3*$value}}]]
+    return $offsets
+}
+
+# Run calcore from reset on the signs of one phase
+#
+# Returns {ci cq locked rise_cycle} and the decisions, each {sign axis ci cq margin kind trusted}.
+proc run_engine {image phase} {
+    return [engine::run $image [list decide $phase]]
+}
+
+# Reflection at a code for the engine: {re im bound kind}, measured where the table holds it
+proc reflection {code} {
+    global measured estimates fill_i fill_q centre_gamma kappa near neighbours bound_global bound_local
+    if {[dict exists $measured $code]} {
+        return [list {*}[dict get $measured $code] 0.0 measured]
+    }
+    if {[dict exists $estimates $code]} {
+        return [dict get $estimates $code]
+    }
+    lassign [engine::separable $fill_i $fill_q $centre_gamma $code] re im pr pi
+    lassign $kappa kr ki
+    set best [list [expr {$re + $kr*$pr - $ki*$pi}] [expr {$im + $kr*$pi + $ki*$pr}] $bound_global global]
+    if {$bound_local < $bound_global} {
+        set table [lmap codes [dict keys $measured] {entry $codes}]
+        lassign [engine::local_estimate $table $code $neighbours] re im distance
+        if {$distance <= $near} {
+            set best [list $re $im $bound_local local]
+        }
+    }
+    dict set estimates $code $best
+    return $best
+}
+
+# One comparator decision of the engine at a code, with its margin and whether it can stand
+proc decide {phase axis code} {
+    global model offsets boards
+    lassign [reflection $code] re im bound kind
+    set line [dict get $boards $phase]
+    set outputs [engine::predict $model [engine::wave $line [list $re $im]]]
+    set bounds [engine::if_bound $bound $line $model]
+    set index [expr {$axis eq "I" ? 0 : 1}]
+    set value [lindex $outputs $index]
+    set offset [lindex $offsets $index]
+    set margin [expr {$value - $offset}]
+    set trusted [engine::trusted $margin [lindex $bounds $index] [expr {$kind eq "measured"}]]
+    return [list [engine::comparator $value $offset] $axis {*}$code $margin $kind $trusted]
+}
+
+# Bounds on the two estimates of Gamma, from the errors they make on the table
+#
+# The global estimate is the separable one with the coupling term fitted to every code off the
+# measured line points. The local one is judged by leaving each code out of its own fit, on
+# codes that lie within near of another. Errors of earlier estimates that were then measured
+# count too.
+proc estimator {line_points} {
+    global measured fill_i fill_q centre_gamma kappa near neighbours bound_global bound_local seen estimates
+    set estimates [dict create]
+    set table [lmap codes [dict keys $measured] {entry $codes}]
+
+    set pairs {}
+    foreach entry $table {
+        set codes [lrange $entry 0 1]
+        if {$codes in $line_points} continue
+        lassign [engine::separable $fill_i $fill_q $centre_gamma $codes] re im pr pi
+        lassign $entry - - gr gi
+        lappend pairs [list [expr {$gr - $re}] [expr {$gi - $im}] $pr $pi]
+    }
+    set kappa [engine::coupling $pairs]
+    lassign $kappa kr ki
+    set global_errors [lmap pair $pairs {
+        lassign $pair rr ri pr pi
+        expr {hypot($rr - $kr*$pr + $ki*$pi, $ri - $kr*$pi - $ki*$pr)}
+    }]
+
+    set local_errors {}
+    foreach entry $table {
+        set others [lsearch -all -inline -exact -not $table $entry]
+        lassign [engine::local_estimate $others [lrange $entry 0 1] $neighbours] re im distance
+        if {$distance <= $near} {
+            lappend local_errors [codes::distance [list $re $im] [lrange $entry 2 3]]
+        }
+    }
+    set bound_global [engine::bound [concat $global_errors [dict get $seen global]]]
+    set bound_local [engine::bound [concat $local_errors [dict get $seen local]]]
+    say [format "coupling (%.3f, %.3f); bounds on Gamma %.4f global, %.4f local (%d and %d errors)" \
+        $kr $ki $bound_global $bound_local [expr {[llength $global_errors] + [llength [dict get $seen global]]}] \
+        [expr {[llength $local_errors] + [llength [dict get $seen local]]}]]
+}
+
+# Codes that calcore reaches in each phase, measuring every code whose decision could flip
+#
+# Returns the final state of each phase, the rounds of measurements and the codes they took.
+proc engine_codes {image line_points} {
+    global phases engine_rounds measured seen
+    set seen [dict create global {} local {}]
+    set added 0
+    for {set round 1} {1} {incr round} {
+        estimator $line_points
+        set results [dict create]
+        set doubtful [dict create]
+        foreach phase $phases {
+            lassign [run_engine $image $phase] final decisions
+            dict set results $phase $final
+            set doubts 0
+            foreach decision $decisions {
+                lassign $decision sign axis ci cq margin kind trusted
+                if {!$trusted} {
+                    incr doubts
+                    dict set doubtful [list $ci $cq] [reflection [list $ci $cq]]
+                }
+            }
+            say [format "phase %3d, round %d: calcore at (%d, %d), LOCKED %s, %d decisions, %d of them to measure" \
+                $phase $round {*}[lrange $final 0 1] [expr {[lindex $final 2] ? "high" : "low"}] \
+                [llength $decisions] $doubts]
+        }
+        if {[dict size $doubtful] == 0} {
+            return [list $results [expr {$round - 1}] $added]
+        }
+        if {$round > $engine_rounds} {
+            error "residual: calcore's decisions still rest on [dict size $doubtful] estimated codes after $engine_rounds rounds"
+        }
+        measure_codes engine$round [dict keys $doubtful]
+        incr added [dict size $doubtful]
+        dict for {codes estimate} $doubtful {
+            lassign $estimate re im bound kind
+            set error [codes::distance [list $re $im] [dict get $measured $codes]]
+            dict lappend seen $kind $error
+        }
+    }
 }
 
 # Angle of the I and Q code axes at the IF outputs, in degrees from the IF axes
@@ -380,6 +705,7 @@ proc main {} {
         lappend sequence [list $c $centre] [list $centre $c]
     }
     measure_codes lines $sequence
+    set line_points $sequence
     set line_i [lmap c $line_codes {list $c {*}[dict get $measured [list $c $centre]]}]
     set line_q [lmap c $line_codes {list $c {*}[dict get $measured [list $centre $c]]}]
     set centre_gamma [dict get $measured [list $centre $centre]]
@@ -473,6 +799,12 @@ proc main {} {
     }
     say "[dict size $measured] codes measured"
 
+    # Judge a mismatch sample at calcore's codes, and skip the axis deck there
+    if {[mismatch_sample $header]} {
+        mismatch_residual $chosen $line_i $line_q $line_points
+        return
+    }
+
     # Transistor transients with and without cancellation, and the canceller's reflection there
     set worst Inf
     set table_error 0.0
@@ -486,17 +818,142 @@ proc main {} {
         set table_error [expr {max($table_error, $difference)}]
     }
 
-    # Skip the axis deck in a mismatch sample, whose rows judge the residual alone
-    set sample [mismatch_sample $header]
-    if {!$sample} {
-        set axis [axis_error [lrange [dict get $chosen 0] 0 1]]
-    }
+    set axis [axis_error [lrange [dict get $chosen 0] 0 1]]
     say [format "%.1f CPU s in ngspice" $cpu]
     puts [format "worst_db = %.3f" $worst]
-    if {!$sample} {
-        puts [format "axis_error_deg = %.2f" $axis]
-    }
+    puts [format "axis_error_deg = %.2f" $axis]
     puts [format "table_error = %.5f" $table_error]
+}
+
+# Residual of a mismatch sample at the codes that calcore reaches on that sample's receiver
+#
+# chosen holds the table search's nearest entry for each phase, which gives the best-code
+# figure for comparison.
+proc mismatch_residual {chosen line_i line_q line_points} {
+    global measured phases boards model offsets fill_i fill_q centre_gamma centre cpu
+    set fill_i [engine::cubic_fill $line_i]
+    set fill_q [engine::cubic_fill $line_q]
+    set centre_gamma [dict get $measured [list $centre $centre]]
+
+    # Size the tone like the wave four codes from the null
+    set steps {}
+    foreach line [list $line_i $line_q] {
+        foreach left [lrange $line 0 end-1] right [lrange $line 1 end] {
+            lappend steps [expr {[codes::distance [lrange $left 1 2] [lrange $right 1 2]]/
+                ([lindex $right 0] - [lindex $left 0])}]
+        }
+    }
+    set step [expr {[tcl::mathop::+ {*}$steps]/[llength $steps]}]
+    set betas [lmap phase $phases {
+        lassign [dict get $boards $phase] - - br bi
+        expr {hypot($br, $bi)}
+    }]
+    set amplitude [expr {4*$step*[tcl::mathop::+ {*}$betas]/[llength $betas]}]
+    say [format "mean step %.4f a code, so a tone of %.2f mV at RFIN" $step [expr {1e3*$amplitude}]]
+
+    # Fit the receiver and find the comparator offsets
+    set model [fit_receiver $amplitude]
+    say [format "IF offset o = (%.2f, %.2f) mV with the LO running, K = ((%.2f, %.2f), (%.2f, %.2f))" \
+        {*}[lmap value [lrange $model 0 1] {expr {1e3*$value}}] {*}[lrange $model 2 5]]
+    set offsets [comparator_offsets]
+
+    # Run calcore until each of its decisions stands, then measure its final codes
+    set image [engine::compile $::root $::work]
+    lassign [engine_codes $image $line_points] results rounds added
+    set finals [lmap phase $phases {lrange [dict get $results $phase] 0 1}]
+    set missing [lmap codes $finals {
+        if {[dict exists $measured $codes]} continue
+        set codes
+    }]
+    measure_codes finals $missing
+    say "calcore's decisions stand after $rounds rounds, on [expr {$added + [llength [lsort -unique $missing]]}] codes measured for them"
+
+    # Leakage at calcore's codes, and the IF outputs there against the model
+    set worst Inf
+    set best Inf
+    set distance 0
+    set table_error 0.0
+    set if_error 0.0
+    set misses {}
+    set table [lmap codes [dict keys $measured] {entry $codes}]
+    foreach phase $phases {
+        lassign [dict get $results $phase] ci cq locked rise
+        set codes [list $ci $cq]
+        set line [dict get $boards $phase]
+        set gamma [dict get $measured $codes]
+        lassign [leakage $phase $codes 1] db circuit outputs wave
+
+        set difference [codes::distance $circuit $gamma]
+        set table_error [expr {max($table_error, $difference)}]
+        set worst [expr {min($worst, $db)}]
+
+        # Best code of the table search, from the board's line
+        set nearest [dict get $chosen $phase]
+        set best_db [residual_db $line [lrange $nearest 2 3]]
+        set best [expr {min($best, $best_db)}]
+        set apart [expr {max(abs($ci - [lindex $nearest 0]), abs($cq - [lindex $nearest 1]))}]
+        set distance [expr {max($distance, $apart)}]
+
+        # Compare the IF outputs with the model at the table's Gamma and at the wave simulated
+        set predicted [engine::predict $model [engine::wave $line $gamma]]
+        set affine [engine::predict $model $wave]
+        set code_step [code_steps $table $codes $line]
+        set errors {}
+        set affine_errors {}
+        foreach simulated $outputs expected $predicted fitted $affine limit $code_step axis {I Q} {
+            set error [expr {abs($simulated - $expected)}]
+            lappend errors $error
+            lappend affine_errors [expr {abs($simulated - $fitted)}]
+            set if_error [expr {max($if_error, $error)}]
+            if {$error > $limit} {
+                lappend misses [format "%s at phase %d: %.1f mV against a code step of %.1f mV" \
+                    $axis $phase [expr {1e3*$error}] [expr {1e3*$limit}]]
+            }
+        }
+
+        say [format "phase %3d: calcore (%d, %d), LOCKED %s, best (%d, %d), %d codes apart" \
+            $phase $ci $cq [expr {$locked ? "rose at cycle $rise" : "did not rise"}] \
+            {*}[lrange $nearest 0 1] $apart]
+        say [format "phase %3d: %.2f dB below uncancelled at calcore's codes (%.2f dB from the table), %.2f dB at the best" \
+            $phase $db [residual_db $line $gamma] $best_db]
+        say [format "phase %3d: Gamma_in (%.4f, %.4f) in the circuit against (%.4f, %.4f) in the table, %.4f apart" \
+            $phase {*}$circuit {*}$gamma $difference]
+        say [format "phase %3d: IF (%.1f, %.1f) mV, model %.1f and %.1f mV off (%.1f and %.1f mV at the simulated wave), code step %.1f and %.1f mV" \
+            $phase {*}[lmap value [concat $outputs $errors $affine_errors $code_step] {expr {1e3*$value}}]]
+    }
+
+    say [format "%.1f CPU s in ngspice" $cpu]
+    puts [format "worst_db = %.3f" $worst]
+    puts [format "best_db = %.3f" $best]
+    puts [format "code_distance = %d" $distance]
+    puts [format "if_model_error_mv = %.2f" [expr {1e3*$if_error}]]
+    puts [format "table_error = %.5f" $table_error]
+    if {[llength $misses] > 0} {
+        error "residual: the IF model misses by more than a code step, so calcore's codes may be wrong: [join $misses {; }]"
+    }
+}
+
+# Residual below uncancelled that the board's line gives for a reflection at REFL
+proc residual_db {line gamma} {
+    lassign $line ar ai
+    return [expr {20*log10(hypot($ar, $ai)/[phasor::magnitude [engine::wave $line $gamma]])}]
+}
+
+# IF change {i q} of one code step, each on its own axis, from a local fit of the table
+proc code_steps {table codes line} {
+    global model neighbours
+    lassign [engine::nearest_plane $table $codes $neighbours] fit
+    lassign $fit - - - - a_re a_im b_re b_im
+    lassign $line - - br bi
+    set steps {}
+    foreach slope [list [list $a_re $a_im] [list $b_re $b_im]] index {0 1} {
+        lassign $slope sr si
+        set wave [list [expr {$br*$sr - $bi*$si}] [expr {$br*$si + $bi*$sr}]]
+        set origin [engine::predict $model {0 0}]
+        set moved [engine::predict $model $wave]
+        lappend steps [expr {abs([lindex $moved $index] - [lindex $origin $index])}]
+    }
+    return $steps
 }
 
 if {[catch main message]} {
