@@ -51,7 +51,8 @@ foreach power -40 -24 -21 -18 -15 -11
   tran 2p 12n
   let ifi = v(ifip) - v(ifin)
   let ifq = v(ifqp) - v(ifqn)
-  wrdata p1db_$power ifi ifq
+  let cm = (v(ifip) + v(ifin) + v(ifqp) + v(ifqn))/4
+  wrdata p1db_$power ifi ifq cm
   echo "p1db step at $power dBm done"
 end
 .endc

@@ -85,6 +85,23 @@ proc p1db::main {folder} {
         puts "p1db: fitted $power dBm"
     }
 
+    # Average the IF common mode at the smallest input
+    set waves [phasor::read [file join $folder p1db_[lindex $powers 0]]]
+    set times [phasor::column $waves time]
+    set sum 0.0
+    set count 0
+    foreach time $times value [phasor::column $waves cm] {
+        if {$time >= $from} {
+            set sum [expr {$sum + $value}]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error "p1db: no common-mode sample after [expr {$from*1e9}] ns"
+    }
+    set common_mode [expr {$sum/$count}]
+    puts [format "p1db: IF common mode %.3f V at %s dBm" $common_mode [lindex $powers 0]]
+
     # Interpolate the 1 dB point and take the worse channel
     set worst_input {}
     set curves {}
@@ -115,6 +132,7 @@ proc p1db::main {folder} {
     puts "p1db: wrote [file join $folder am_pm.csv]"
 
     puts [format "input_dbm = %.3f" $worst_input]
+    puts [format "if_cm_v = %.3f" $common_mode]
     puts [format "am_pm_deg = %.3f" [lindex [p1db::worst_shift $powers $phase_curves -18] 1]]
     puts [format "am_pm_max_deg = %.3f" [lindex [p1db::worst_shift $powers $phase_curves [lindex $powers end]] 1]]
 }

@@ -94,22 +94,22 @@ C {devices/lab_pin.sym} 1260 480 0 0 {name=l44 lab=LOQN}
 C {devices/lab_pin.sym} 1300 510 0 0 {name=l45 lab=EB}
 C {devices/lab_pin.sym} 1300 480 0 0 {name=l46 lab=VSS}
 T {switch} 1320 520 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1600 480 0 0 {name=R8 w=2e-6 l=5.189e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 480 0 0 {name=R8 w=2e-6 l=10.378e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1600 450 0 0 {name=l47 lab=EA}
 C {devices/lab_pin.sym} 1600 510 0 0 {name=l48 lab=VSS}
-T {quad current} 1640 520 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 720 0 0 {name=R9 w=2e-6 l=5.189e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {quad current, halved to halve its switching offset} 1640 520 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 0 720 0 0 {name=R9 w=2e-6 l=10.378e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 690 0 0 {name=l49 lab=EB}
 C {devices/lab_pin.sym} 0 750 0 0 {name=l50 lab=VSS}
-T {quad current} 40 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 320 720 0 0 {name=R10 w=1e-6 l=2.97e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {quad current, halved to halve its switching offset} 40 760 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 320 720 0 0 {name=R10 w=4e-6 l=23.76e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 320 690 0 0 {name=l51 lab=VCC}
 C {devices/lab_pin.sym} 320 750 0 0 {name=l52 lab=OUTP}
-T {load, sets output CM} 360 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 640 720 0 0 {name=R11 w=1e-6 l=2.97e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {load, sets output CM, 95 um2 for matching} 360 760 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 640 720 0 0 {name=R11 w=4e-6 l=23.76e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 640 690 0 0 {name=l53 lab=VCC}
 C {devices/lab_pin.sym} 640 750 0 0 {name=l54 lab=OUTN}
-T {load, sets output CM} 680 760 0 0 0.15 0.15 {}
+T {load, sets output CM, 95 um2 for matching} 680 760 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 960 720 0 0 {name=C5 model=cap_cmim w=18.26e-6 l=18.26e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 690 0 0 {name=l55 lab=LOP}
 C {devices/lab_pin.sym} 960 750 0 0 {name=l56 lab=LOBP}

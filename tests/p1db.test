@@ -21,7 +21,7 @@ proc record {folder power gain_db phase_deg {broken 0}} {
     set pi [expr {acos(-1)}]
     set amplitude [expr {[p1db::emf $power]*pow(10, $gain_db/20.0)}]
     set channel [open [file join $folder p1db_$power] w]
-    puts $channel " time ifi ifq"
+    puts $channel " time ifi ifq cm"
     for {set k 0} {$k <= 1200} {incr k} {
         set t [expr {$k*10e-12}]
         set i [format %.9e [expr {$amplitude*cos(2*$pi*100e6*$t + $phase_deg*$pi/180)}]]
@@ -29,7 +29,7 @@ proc record {folder power gain_db phase_deg {broken 0}} {
         if {$broken && $k == 600} {
             set q 1.2.3e-4
         }
-        puts $channel [format "%.6e %s %s" $t $i $q]
+        puts $channel [format "%.6e %s %s 0.9" $t $i $q]
     }
     close $channel
 }
@@ -86,7 +86,7 @@ test main-known {a chain with known compression and AM-to-PM gives its figures} 
     llength [split [tcltest::viewFile [file join $folder am_pm.csv]] \n]
 } -cleanup {
     file delete -force $folder
-} -output {*input_dbm = -19.500*am_pm_deg = 11.000*am_pm_max_deg = 14.500*} -match glob -result {7}
+} -output {*IF common mode 0.900 V at -40 dBm*input_dbm = -19.500*if_cm_v = 0.900*am_pm_deg = 11.000*am_pm_max_deg = 14.500*} -match glob -result {7}
 
 test main-missing {a missing record fails the script} -body {
     set folder [scratch missing]
