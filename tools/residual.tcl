@@ -34,10 +34,10 @@ set walk_from 0.005
 set walks 10
 
 # IF records of a mismatch sample, averaged from if_from to their end. The IF outputs start
-# from an operating point with the LO off, and after 1.5 ns they and their differences lie
-# within about 1 mV of their values at 4 ns, against code steps of 8 mV or more at the IF.
-set if_record 2.0e-9
-set if_from 1.5e-9
+# from an operating point with the LO off and settle behind the bbamp's gate capacitance, so
+# 2 ns records left the IF model up to 15 mV off the leakage runs, and these keep it within 5 mV.
+set if_record 4.0e-9
+set if_from 3.0e-9
 
 # Keep the comparator clock low through every IF record, so that no kickback lands in its average
 set clock_hold 10n
