@@ -33,7 +33,7 @@ Pins
    * - IFIP, IFIN, IFQP, IFQN
      - output
      - VCC
-     - baseband outputs, common mode 0.95 V, for a load of 0.5 pF each
+     - baseband outputs for a load of 0.5 pF each, common mode 0.88 to 1.00 V with the LO running
    * - CLK
      - input
      - VDD
@@ -56,10 +56,19 @@ Application conditions
 
 The board coupler must isolate at least 40 dB at 24.125 GHz, because a reflector reach of 0.28
 covers the antenna's 0.251 and a coupler leakage of at most 0.021 referred to the reflector. The
-drawn reflector reaches 0.286 to 0.290 over the three corners (extracted, sign-off run of commit
-396ed36). The antenna must have a return loss of 12 dB or better. Release RST_N once the supplies are up. The
-engine waits for BIAS_OK from the bias cell, so an early release is safe, and the 32-cycle figure
-counts from the later of the two.
+drawn reflector reaches 0.291 to 0.293 over the three corners at 24.125 GHz (extracted, reach bench of the
+sign-off run below). The antenna must have a return loss of 12 dB or better.
+
+Release RST_N after both supplies have settled. BIAS_OK follows the VCC bias alone, so it does not
+make an earlier release safe. The 32-cycle figure counts from the later of the release and
+BIAS_OK.
+
+The LO drives the quad bases through on-chip coupling capacitors, and the sign loops need the LO
+phase that the benches use. In the bench models the transmitter's EMF is a sine at phase 0, LOQP
+is driven with a sine at 32.5° against it and LOQN in antiphase, and LOIP and LOIN are driven
+90° ahead of LOQP and LOQN, so Q lags I by a quarter period. With the other I/Q order, or with
+a loop phase far from this one, the sign loops run away from the null. The tolerance on this
+phase is not stated yet (signoff/pending, loop-phase-condition).
 
 Operation
 ---------
@@ -76,7 +85,7 @@ rising and a falling edge.
 Results
 -------
 
-All figures here come from the sign-off run that .ci/run made on a clean clone of commit 396ed36,
+All figures here come from the sign-off run that .ci/run made on a clean clone of commit 78bc77a,
 at the corners tt (1.2 V, 1.8 V, 27 °C), slow_cold (ss, 1.14 V, 1.71 V, -10 °C) and fast_hot (ff,
 1.26 V, 1.89 V, 85 °C). The reflector and both DACs are simulated from their extracted layouts, the
 receiver, comparators and bias cells from their schematics. README.md holds the table of rows. The
@@ -92,14 +101,14 @@ figures behind it, block by block, follow.
      - fast_hot
    * - receiver
      - input 1 dB compression
-     - -20.5 dBm
-     - -21.6 dBm
-     - -18.9 dBm
+     - -23.4 dBm
+     - -23.9 dBm
+     - -22.4 dBm
    * - receiver
      - AM-to-PM at -18 / -11 dBm
-     - 4.6° / 10.2°
-     - 6.7° / 10.0°
-     - 3.1° / 14.8°
+     - 5.8° / 11.5°
+     - 6.1° / 7.7°
+     - 6.0° / 19.8°
    * - lna
      - noise figure at -10 / 85 °C
      - 2.74 / 3.72 dB
@@ -127,64 +136,74 @@ figures behind it, block by block, follow.
      - 0.60 ns
    * - reflector
      - reach, step, \|Γin(64,64)\|
-     - 0.290, 0.0101, 0.137
-     - 0.288, 0.0105, 0.158
-     - 0.286, 0.0094, 0.120
+     - 0.293, 0.0104, 0.132
+     - 0.291, 0.0111, 0.154
+     - 0.291, 0.0097, 0.115
    * - reflector
      - change from -20 to 0 dBm, worst of five codes
-     - 0.102 dB, 0.33°
-     - 0.110 dB, 0.52°
-     - 0.121 dB, 0.20°
+     - 0.089 dB, 0.35°
+     - 0.119 dB, 0.54°
+     - 0.110 dB, 0.22°
    * - canceller
-     - residual at eight phases, axis angle
-     - 35.5 dB, 9.4°
-     - 33.6 dB, 23.7°
-     - 37.1 dB, 21.4°
+     - residual at eight phases at the best code of a table search, axis angle
+     - 35.9 dB, 9.7°
+     - 34.8 dB, 26.1°
+     - 38.3 dB, 22.1°
 
-Over the eight fixed-seed mismatch samples at tt the residual at eight phases is 33.8 to 38.3 dB.
-The supply power at tt is 24.0 mW with the engine held in reset. The LO phase of the benches is
-set at tt to 46.4°, which balances the I and Q axis errors of the residual bench's axis deck there
-(9.4° and 8.6°).
+The canceller row gives each phase's residual at the best code of a table search over the
+canceller's measured code table, which is neither the model's codes, which the specification's row
+asks for, nor the codes that the engine reaches. In the mismatch run below, codes one to three
+codes from the best code gave 5.7 to 13.8 dB less. In each of the eight fixed-seed mismatch samples at tt the residual bench instead runs
+calcore on that sample's IF signs, its receiver and comparator offsets included, and judges the
+leakage at the codes that calcore reaches. There the residual at eight phases is 22.6 to 30.0 dB,
+against 25 dB, and samples 2, 6 and 7 miss it, so that row fails (signoff/pending). At the best codes of the same samples it is
+34.2 to 38.6 dB. The supply power at tt is 21.6 mW with the engine held in reset. The p1db bench gives the IF common
+mode with the LO running at -40 dBm as 0.947, 0.879 and 0.995 V at tt, slow_cold and fast_hot. The LO phase of
+the benches (Application conditions) was set once at tt so that the I and Q axis errors of the
+residual bench's axis deck are about equal there (9.7° and 7.6°).
 
 The calibration bench runs the whole circuit with the engine in Icarus through d_cosim, with the
 board coupler of 40 dB isolation and the antenna at 214°, within a degree of the phase whose target
-lies farthest from the drawn reflector's Γin(64,64) = (-0.095, -0.076) at tt (213.2°). RST_N is released 5 ns after the start, with
-the bias already up, and the record ends 32 cycles later. The table gives LOCKED's rise, the codes
+lay farthest from the drawn reflector's Γin(64,64) = (-0.095, -0.076) at tt (213.2°) before its
+inductors were fitted again at 24.125 GHz. The phase was not chosen again. RST_N is released 5 ns after the start, with
+the bias already up, and the record ends 32 cycles later. The table gives the cycle after which both codes hold, the codes
 and the residual over the last 20 ns against the uncancelled wave.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - LOCKED after
+     - Codes settled and held after
      - Final codes
      - Travel of the I and Q codes
      - Residual
    * - tt
-     - 18 cycles
-     - (95, 122)
-     - +31 over 145, +58 over 122
-     - 30.0 dB
+     - 23 cycles
+     - (94, 120)
+     - +30 over 148, +56 over 126
+     - 33.3 dB
    * - slow_cold
-     - 18 cycles
-     - (85, 127)
-     - +21 over 145, +63 over 63
-     - 25.7 dB
+     - 17 cycles
+     - (82, 127)
+     - +18 over 144, +63 over 63
+     - 29.1 dB
    * - fast_hot
-     - 16 cycles
-     - (101, 115)
-     - +37 over 143, +51 over 127
-     - 30.8 dB
+     - 18 cycles
+     - (102, 113)
+     - +38 over 144, +49 over 129
+     - 28.9 dB
 
 At slow_cold the Q code ends at 127, because the target lies on the edge of the code square there.
 The engine still holds each axis after a reversal, so the codes stay where the holds were taken
 and do not follow drift both ways (design review R23). The comparator input settles to 1 % in
-4.60 ns after the first I code change at tt, 4.57 ns at slow_cold and 4.61 ns at fast_hot,
+4.63 ns after the first I code change at tt, 4.59 ns at slow_cold and 4.63 ns at fast_hot,
 because the tap string carries the upper segments' gate capacitance behind the DAC.
 
 .. image:: calibration.png
 
-The codes and LOCKED at tt, from the same sign-off run (doc/plots.tcl).
+The codes and LOCKED at tt, from the sign-off run of commit 396ed36 (doc/plots.tcl), before
+the reflector's inductors and the receiver changed. The plot was not made again, because gnuplot
+is not on this machine.
 
 Crossed corners
 ---------------
@@ -193,7 +212,8 @@ Crossed corners
 supply and temperature ranges allow: slow transistors with fast passives at -10 °C and the low
 supplies, fast transistors with slow passives at 85 °C and the low supplies, and each MOS corner
 at the other end of the temperature range. Every limit below is the specification's, and every
-figure comes from a run of `make crossed` on commit 396ed36, with the reflector and dac7 extracted
+figure comes from a run of `make crossed` on commit 396ed36, before the reflector's inductors and
+the receiver changed, with the reflector and dac7 extracted
 and the other blocks from their schematics.
 
 .. list-table::
@@ -244,18 +264,17 @@ large MIMs with -10 °C, is detuned. signoff/pending lists the misses.
 Bench CPU time
 --------------
 
-The whole of .ci/run on a clean clone of commit 396ed36, with an empty HOME, took 128.0 CPU
-minutes of user time and 1.0 of system time, in 22 minutes 56 s on eight cores, against the 180
-CPU minutes allowed, while other simulations shared the machine. A clean-clone run of commit
-519fa92, which changes only documents and the reflector's own row window, took 122.0 and 0.9 CPU
-minutes in 21 minutes 35 s with the same figures. Earlier clean-clone runs took 147.0 and 158.5
-CPU minutes (commits 6389299 and d5b06e1). The table gives each bench's share.
-The residual figure is the CPU that the bench itself summed for ngspice over its eleven runs in
-the run of commit 396ed36. The calibration figure is a `signoff sim` run of its own at tt, in a work tree whose refbias
-netlist was stale (doc/failures.rst), which changes the figures but not the number of time points, and
-the other benches' figures are `signoff sim` runs of commit 720da2c, whose decks have not changed
-since apart from the reflector's netlist. Both kinds of run were measured with /usr/bin/time on an
-eight-core machine that ran other simulations at the same time, so they are somewhat high.
+The whole of .ci/run on a clean clone of commit 78bc77a, with an empty HOME, took 164.6 CPU
+minutes of user time and 1.1 of system time, in 24 minutes 40 s on eight cores, against the 180
+CPU minutes allowed. In that run the residual bench summed 78 CPU minutes of ngspice over its
+eleven runs, 3.4 minutes at each nominal corner and 7.6 to 10.0 minutes a mismatch sample, which
+fits the receiver, bisects both comparators' offsets and measures the codes that calcore needs.
+The other benches' shares were not measured in that run. The table gives them from earlier runs:
+the calibration figure is a `signoff sim` run of its own at tt on an earlier commit, in a work
+tree whose refbias netlist was stale (doc/failures.rst), and the others are `signoff sim` runs of
+commit 720da2c, whose decks have changed since only in the reflector's netlist, the reach bench's
+AC analysis, the p1db bench's common-mode average and the receiver. Both kinds were measured with /usr/bin/time on an eight-core
+machine that ran other simulations at the same time, so they are somewhat high.
 
 .. list-table::
    :header-rows: 1
@@ -270,7 +289,7 @@ eight-core machine that ran other simulations at the same time, so they are some
      - 20 min a run
    * - residual
      - 11
-     - 36 min 11 s (3 min 17 s a run)
+     - 78 min (commit 78bc77a)
      - 5 min a run
    * - p1db
      - 3
@@ -278,7 +297,7 @@ eight-core machine that ran other simulations at the same time, so they are some
      - 5 min a run
    * - reach
      - 3
-     - 7 min 1 s
+     - 2 min 54 s (AC analysis, `signoff sim` of each corner on commit 3ff5219)
      - 2 min a run
    * - linearity
      - 3

@@ -303,8 +303,8 @@ reviewer's findings.
        margin.
      - The last search ran the reach bench's edge codes at the three corners, in a work tree whose
        refbias netlist was stale (doc/failures.rst). In the sign-off run
-       of commit 396ed36 the reach bench gives 0.290, 0.288 and 0.286 at tt, slow_cold and
-       fast_hot. At the crossed corners it falls to 0.237 and 0.263 at 85 °C with the MIMs at their
+       of commit 78bc77a the reach bench, an AC analysis at 24.125 GHz since R35, gives 0.293, 0.291
+       and 0.291 at tt, slow_cold and fast_hot. At the crossed corners of commit 396ed36 it falls to 0.237 and 0.263 at 85 °C with the MIMs at their
        largest (crossed-reflector in the pending list).
    * - R29
      - A sign-sign loop one step past its nearest code on both axes is √2 × 0.0102 = 0.0144 off,
@@ -312,32 +312,32 @@ reviewer's findings.
      - high
      - Freeze the codes at the rounded mean of the last codes, or choose the better of the two
        dither codes, and bring the step down.
-     - The rounded-mean freeze of R24 is not built yet, and reflector_step (0.0105 at worst) is in
-       the pending list. The calibration bench's residual is 30.0, 25.7 and 30.8 dB at tt,
-       slow_cold and fast_hot.
+     - The rounded-mean freeze of R24 is not built yet, and reflector_step (0.0111 at worst) is in
+       the pending list. The calibration bench's residual is 33.3, 29.1 and 28.9 dB at tt,
+       slow_cold and fast_hot (commit 78bc77a).
    * - R30
      - The widest segments' gate capacitance grew by half behind an unchanged tap string, so a
        code step settles more slowly and the search may end off target at slow_cold.
      - medium
      - A lower-impedance DAC and gate network, or a follower on the wide gates.
-     - chain_settling of the calibration bench: 4.60, 4.57 and 4.61 ns, in the pending list. The
-       engine locked in 18, 18 and 16 cycles. The quarter-impedance DAC and gate network of
+     - chain_settling of the calibration bench: 4.63, 4.59 and 4.63 ns, in the pending list. Both
+       codes held after 23, 17 and 18 cycles (commit 78bc77a). The quarter-impedance DAC and gate network of
        doc/failures.rst is not taken yet.
    * - R31
      - The bench LO phase is realigned to each revision of the reflector, so the benches never
        test the 30° axis budget.
      - medium
      - Set the LO phase once at tt with its derivation, and measure the angle at every corner.
-     - The LO phase is set once at tt (46.4°, which balances the I and Q axis errors of the
-       residual bench's axis deck at 9.4° and 8.6°), and axis_error is a row at the three corners:
-       9.4°, 23.7° and 21.4°. The model's proof at ±30° and ±40° is not built yet.
+     - The LO phase is set once at tt (32.5° against the transmitter for the changed receiver, where
+       the I and Q axis errors of the residual bench's axis deck are 9.7° and 7.6°), and axis_error
+       is a row at the three corners: 9.7°, 26.1° and 22.1° (commit 78bc77a). The model's proof at ±30° and ±40° is not built yet.
    * - R32
      - \|Γin(64,64)\| was 0.096 at fast_hot, below its own row of 0.1, which thins the
        centre-code linearity margin.
      - medium
      - Hold the centre in the large-signal bench, not only in the small-signal fit.
-     - The last search held the centre row in the reach bench itself. The sign-off run gives
-       0.137, 0.158 and 0.120 at tt, slow_cold and fast_hot.
+     - The refit at 24.125 GHz held the centre row in the reach bench itself. The sign-off run of
+       commit 78bc77a gives 0.132, 0.154 and 0.115 at tt, slow_cold and fast_hot.
    * - R33
      - The extraction holds no inductance. 20 pH in a termination's return is 3 Ω at 24 GHz, more
        than the 1.6 Ω of the DC block that the change enlarged.
@@ -350,3 +350,72 @@ reviewer's findings.
      - low
      - As for R29.
      - Not built yet (the model).
+
+Review of the receiver's offset change
+--------------------------------------
+
+The mismatch run at calcore's codes showed that the receiver's IF offsets stop the sign searches
+several codes off the null. R35 and R36 record the faults that the runs found. The changed
+receiver plan (a stepped-up LO feed, half the quad current, larger loads and an nMOS bbamp) was
+then given, with the specification and the plan alone, to a reviewer who ran small ngspice decks
+of their own. R37 to R42 are those findings. The resonant LO feed was later dropped
+(doc/failures.rst, IF offsets against the code step), so R39 and R40 apply to it only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R35
+     - A 2.5 ps trapezoidal step warped the reach bench's carrier to 24.42 GHz, where the hybrid
+       was fitted, so fast_hot reached 0.277 at 24.125 GHz.
+     - high
+     - AC analysis at the true carrier, and the inductors fitted there.
+     - reach bench: 0.293, 0.291, 0.291
+   * - R36
+     - IF offsets of up to 62 mV, about two code steps, stopped calcore 2 to 7 codes off, while
+       the bench judged the table's best code.
+     - high
+     - Judge calcore's codes, and halve the quad current.
+     - mismatch run: 22.6 dB, pending
+   * - R37
+     - Before the bias starts, sg13_lv_nmos sinks and tail on VCC see about -1.6 V from gate to
+       drain, and at full steering the pair and followers see 1.24 to 1.29 V from drain to source.
+     - high
+     - Thick-oxide devices, or a clamp that holds the IF outputs until BIAS_OK.
+     - The mirror diode, tail and sinks are sg13_hv_nmos. The pair and followers stay thin oxide
+       and no bench checks their voltages yet (signoff/pending, bbamp-device-voltage).
+   * - R38
+     - The plan's offset budget of 0.53 mV at RFIN (3σ) is missed, and 15 seeds bound σ loosely.
+     - high
+     - More gain before the bbamp, or a larger pair, and mean and σ at every corner.
+     - The residual bench's mismatch run judges the codes that the offsets give. The RFIN-referred
+       budget is not met (13.0 and 8.7 mV of σ at the IF against 23.7 V/V at tt).
+   * - R39
+     - The resonant LO feed is a series resonance, so each LO pin sees about 4 Ω, and the base
+       phase spreads -4.9° to +5.8° over the corners.
+     - medium
+     - A shunt resistor on each inductor, or the resistive termination.
+     - The resistive termination is kept.
+   * - R40
+     - With the LO stepped up the quad saturates at 1.71 V and -10 °C under the search's overload.
+     - medium
+     - Lower the quad's base bias, or limit the LO swing.
+     - The LO swing is as before. p1db bench at slow_cold.
+   * - R41
+     - The bbamp's gain (0.6 dB), its largest swing (0.78 V differential) and the gilbert's gain no
+       longer match the plan's block rows, and the VCC current at fast_hot exceeds their sum.
+     - medium
+     - Restate the block rows, or enlarge the bbamp's tail current or load.
+     - Not done. The receiver's gain and P1dB rows are met (p1db bench), and the IF swing that the
+       radar's baseband can use is not checked.
+   * - R42
+     - The gilbert's output pole falls to about 390 MHz behind the MOS pair's gate capacitance, and
+       the receiver's -3 dB point lies near the plan's 350 MHz.
+     - low
+     - A shorter input pair.
+     - Not done. chain_settling of the calibration bench, in signoff/pending.

@@ -124,6 +124,36 @@ AM-to-PM under gear
    trapezoidal steps). The bench now runs trapezoidal steps at a reltol of 2e-4, without KLU,
    because the slow_cold operating point failed under KLU.
 
+IF offsets against the code step
+   In the mismatch run the receiver's IF offsets with the LO running were 38.6 and 23.7 mV in
+   sigma (I and Q, 20 seeds at tt, receiver alone with RFIN in 50 Ω), against a code step of
+   about 34 mV at the IF, and the engine stopped 2 to 7 codes from the null (19.5 to 23.0 dB at
+   calcore's codes). The kit draws npn13G2 mismatch as a 10 % area factor whatever Nx, so the
+   quad's switching offset and the bbamp's npn stages could shrink only through less current or
+   a MOS stage. Four attempts were run.
+
+   - A resonant LO feed (0.3 nH from each LO base node to the bypassed bias node, 33 Ω base
+     resistors) stepped the LO at the quad bases up about three times. With half the quad
+     current, loads of 16 times the area and an nMOS bbamp the offsets fell to 2.8 and 3.9 mV,
+     but the calibration bench stopped at 0.4 ns at fast_hot with the time step collapsed in the
+     mixer's RF pair and the LNA, under gear as well. The larger LO swing at the quad emitters,
+     coupled through the fold capacitors, pulls the RF pair's collector down to its base under
+     the uncancelled leakage. As one 0.6 nH inductor across the bases the same feed failed the
+     power bench's operating point under KLU.
+   - A 0.15 nH feed ran (9.2 and 7.6 mV), but without the base resistors that make the LO lag
+     track the RF path the demodulated axes turned 7.7° from tt at fast_hot (3.1° before), and
+     the calibration bench ended at (99, 112) with 22.5 dB there. A third of the quad current
+     instead of half gave 4.8 and 4.1 mV and a P1dB of -28.3 dBm.
+   - The 0.3 nH feed with the base resistors restored held the axes within +4.4° and -1.9° and
+     gave 6.3 and 4.8 mV, but the p1db and start-up benches stopped at fast_hot and the power
+     bench's operating point failed at slow_cold.
+   - The LO feed as before, half the quad current, the larger loads and the MOS bbamp, whose
+     mirror devices are thick oxide, give 13.0 and 8.7 mV, 23.7 V/V of gain and every block row
+     as before. The calibration bench reads 33.3, 29.1 and 28.9 dB at the same codes as the old
+     receiver. This is the receiver now drawn. The mismatch run reads 22.6 to 30.0 dB at calcore's
+     codes in the clean-clone run of commit 78bc77a, with samples 2, 6 and 7 below 25 dB, so the
+     row stays unmet.
+
 Reflector and DACs
 ------------------
 
@@ -299,6 +329,13 @@ First decision at slow_hot
 Whole circuit
 -------------
 
+Mismatch run at the best codes
+   The residual bench once chose each phase's codes in a mismatch sample from the canceller's
+   code table alone, so its mismatch figure (33.8 dB at worst) was the best code's and never saw
+   the receiver. With the receiver's and comparators' offsets of each sample, the codes that
+   calcore reaches gave 19.5 to 23.0 dB on the same circuit. The bench now runs calcore on each
+   sample's predicted IF signs and judges the leakage at the codes it reaches.
+
 Time step collapse in the bench coupler
    The first bench coupler delayed its waves by ideal lines. With the antenna on its through
    port, the receiver's reflection came back through the lines, each of which set a breakpoint at
@@ -421,22 +458,29 @@ Reach of the drawn reflector, fourth attempt
    was studied and gave no reach once CcI had grown, so it was not drawn. A lumped branch-line
    hybrid, whose ports take about 2.4 of the port's susceptance and would need no tuning
    inductors, was fitted in the same nodal model and reached only 0.15 to 0.19, with its axes at
-   71° to 106° apart over the corners, so it was dropped. The last values came
-   from a search that ran the reach bench's own edge codes at the three corners, because the
-   bench and the AC analysis disagree by a few thousandths (see the next note): the windings are
-   418 pH at k = 0.655, the line 277 pH and the tuning inductors 260 and 170 pH.
+   71° to 106° apart over the corners, so it was dropped. The values of that search,
+   418 pH at k = 0.655 for the windings, 277 pH for the line and 260 and 170 pH for the tuning
+   inductors, came from the reach bench's own edge codes at a warped carrier and were fitted
+   again later (Reach at a warped carrier).
 
-   In the sign-off run of commit 396ed36 the reach bench gives 0.290, 0.288 and 0.286 (tt,
+   In the sign-off run of commit 396ed36 the reach bench gave 0.290, 0.288 and 0.286 (tt,
    slow_cold, fast_hot) and \|Γin(64,64)\| 0.137, 0.158 and 0.120, with linearity at 0.12 dB and
    0.52° at most. The price is the step, 0.0094 to 0.0105 against 0.0076 to 0.0085 before.
 
-Reach bench against an AC analysis
-   The reach bench fits the last three periods of a 0.225 ns transient at a 2.5 ps ceiling. On one
-   netlist of the fourth map the same deck run for 0.6 and 1.2 ns settled by 0.6 ns, with
-   \|Γin(64,64)\| 0.006 lower than the bench's and the reach at slow_cold 0.0007 lower. At a 0.5 ps
-   ceiling code (127,0) agreed with an AC analysis within 0.005, while (64,64) stayed 0.017 below
-   the AC analysis. The bench keeps its 2 CPU minutes, so its reach carries an error of a few
-   thousandths, and the final search was run on the bench's own deck.
+Reach at a warped carrier
+   The reach bench once fitted the last three periods of a 0.225 ns transient at a 2.5 ps
+   trapezoidal ceiling. At that step the trapezoidal rule maps 24.125 GHz to tan(πfh)/(πh) =
+   24.42 GHz, and the hybrid had been fitted on that bench, so it was tuned for the warped carrier.
+   An AC analysis at 24.125 GHz of the extracted reflector and both dac7 gave a reach of 0.2769 at
+   fast_hot against the limit of 0.28, and 0.2885 at 24.42 GHz. The bench now solves an AC
+   analysis at 24.125 GHz at every code of its walk, and on that netlist it read 0.2906, 0.2859
+   and 0.2766 at tt, slow_cold and fast_hot (`signoff sim` of the reach bench at each corner).
+   The first refit held: the windings, the line and both tuning inductors were fitted again at
+   the true carrier from each code's impedance matrix at the reflector's nodes, with the layout
+   unchanged (415 pH at k = 0.668, 281 pH, 268 and 168 pH). The reach bench then gave 0.2927,
+   0.2907 and 0.2912, the step 0.0104, 0.0111 and 0.0097 (within 1.2 % of the new bench's figure
+   on the old network), the centre 0.132, 0.154 and 0.115, the linearity bench 0.119 dB and 0.54°
+   at worst, and the calibration bench with the old receiver 33.3, 29.1 and 28.9 dB.
 
 Stale refbias netlist in a work tree
    The benches of the final search and several bench runs of the fourth map were run in a work

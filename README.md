@@ -26,33 +26,31 @@ for Automotive Applications*, section 5.6 (the variable reflector).
 ## Results
 
 Every figure below comes from the sign-off run that .ci/run made on a clean clone of commit
-396ed36 (`signoff run signoff/sutleakcal.toml`, which ended with every miss on the pending list),
-at the typical, slow_cold and fast_hot corners, with the worst corner named. The reflector and
-both DACs are simulated from their extracted layouts (build/layout/*.pex.spice), every other block
-from its schematic. No figure comes from the model, which is not built yet. signoff/pending lists
-each row that is not met, with its reason. In that run the reflector's own configuration failed
-its one row, because the row's window had not followed the last refit of the hybrid. The next
-commit moved the window and changed no deck of the main configuration.
+78bc77a (`signoff run signoff/sutleakcal.toml`, which ended SIGNOFF OPEN with every miss on the
+pending list), at the typical, slow_cold and fast_hot corners, with the worst corner named. The
+reflector and both DACs are simulated from their extracted layouts (build/layout/*.pex.spice),
+every other block from its schematic. No figure comes from the model, which is not built yet.
+signoff/pending lists each row that is not met, with its reason.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| Residual leakage after the start-up search, whole circuit with its engine, antenna at 214° | at least 25 dB | 30.0 dB | 25.7 dB | slow_cold | met |
-| Cycles from reset release until both codes settle and hold | at most 32 | 18 | 18 | tt, slow_cold | met |
-| Comparator input settling after a code change (own row) | at most 4 ns | 4.60 ns | 4.61 ns | fast_hot | missed, pending |
-| Residual leakage at eight antenna phases, codes from the bench's own table search | at least 25 dB | 35.5 dB | 33.6 dB | slow_cold | met |
-| The same over 8 fixed-seed mismatch samples at tt | at least 25 dB | | 33.8 dB | sample 4 | met |
-| Reflector reach | at least 0.28 | 0.290 | 0.286 | fast_hot | met |
-| Change of \|Γin\| from -20 to 0 dBm | at most 0.5 dB | 0.102 dB | 0.121 dB | fast_hot | met |
-| Change of the phase of Γin from -20 to 0 dBm | at most 3° | 0.33° | 0.52° | slow_cold | met |
-| Receiver input 1 dB compression | at least -25 dBm | -20.5 dBm | -21.6 dBm | slow_cold | met |
+| Residual leakage after the start-up search, whole circuit with its engine, antenna at 214° | at least 25 dB | 33.3 dB | 28.9 dB | fast_hot | met |
+| Cycles from reset release until both codes settle and hold | at most 32 | 23 | 23 | tt | met |
+| Comparator input settling after a code change (own row) | at most 4 ns | 4.63 ns | 4.63 ns | fast_hot | missed, pending |
+| Residual leakage at eight antenna phases, at the best code of a table search | at least 25 dB | 35.9 dB | 34.8 dB | slow_cold | at the best code only, not at the model's codes that the row asks for, because the model is not built (pending) |
+| The same over 8 fixed-seed mismatch samples at tt, at the codes that calcore reaches | at least 25 dB | | 22.6 dB | sample 6 | failing, pending |
+| Reflector reach at 24.125 GHz | at least 0.28 | 0.293 | 0.291 | slow_cold | met |
+| Change of \|Γin\| from -20 to 0 dBm | at most 0.5 dB | 0.089 dB | 0.119 dB | slow_cold | met |
+| Change of the phase of Γin from -20 to 0 dBm | at most 3° | 0.35° | 0.54° | slow_cold | met |
+| Receiver input 1 dB compression | at least -25 dBm | -23.4 dBm | -23.9 dBm | slow_cold | met |
 | LNA noise figure at 24 GHz, -10 and 85 °C | at most 5.5 dB | 3.72 dB | 4.52 dB | slow_cold, 85 °C | met |
 | LNA stability factor μ, 1 to 100 GHz | at least 1 | 1.20 | 1.18 | slow_cold, 85 °C | met |
-| Bias start-up after the supply ramp | at most 1000 ns | 202 ns | 356 ns | slow_cold | met |
-| Supply power, both supplies | at most 40 mW | 24.0 mW | | tt | met |
-| Axis angle at the IF outputs (own row) | at most 30° | 9.4° | 23.7° | slow_cold | met |
-| Reflector step per code (own row) | at most 0.006 | 0.0101 | 0.0105 | slow_cold | missed, pending |
-| \|Γin(64,64)\| (own row) | at least 0.1 | 0.137 | 0.120 | fast_hot | met |
-| AM-to-PM at -18 dBm (own row) | at most 20° | 4.6° | 6.7° | slow_cold | met |
+| Bias start-up after the supply ramp | at most 1000 ns | 202 ns | 357 ns | slow_cold | met |
+| Supply power, both supplies | at most 40 mW | 21.6 mW | | tt | met |
+| Axis angle at the IF outputs (own row) | at most 30° | 9.7° | 26.1° | slow_cold | met |
+| Reflector step per code (own row) | at most 0.006 | 0.0104 | 0.0111 | slow_cold | missed, pending |
+| \|Γin(64,64)\| (own row) | at least 0.1 | 0.132 | 0.115 | fast_hot | met |
+| AM-to-PM at -18 dBm (own row) | at most 20° | 5.8° | 6.1° | slow_cold | met |
 | LNA input match S11 (own row) | at most -15 dB | -30.5 dB | -18.3 dB | fast_hot | met |
 | StrongARM decision for 1 mV (own row) | at most 1 ns | 0.65 ns | 0.89 ns | slow_cold | met |
 | Model agreement, logic bench, reset test, flow | | | | | not built, pending |
@@ -60,16 +58,17 @@ commit moved the window and changed no deck of the main configuration.
 The drawn reflector's terminations run from a conductance of about 0.03 of the port's at code 0
 to about 6 at code 127. Each ballasted segment has its drain on the port and its rppd ballast from
 source to VS, and the hybrid, the 45° line, the tuning inductors and the 27.5 Ω isolated port were
-fitted on the extracted cell. The price of that span is the step per code, 0.0105 at worst. At
+fitted on the extracted cell. The price of that span is the step per code, 0.0111 at worst. At
 slow_cold the bench's antenna phase puts the target on the edge of the code square, where the Q
-code ends at 127, and the calibration residual stands 0.7 dB above its limit. signoff/reflector.toml and signoff/dac7.toml end SIGNOFF PASS, with no DRC violation
+code ends at 127. signoff/reflector.toml and signoff/dac7.toml end SIGNOFF PASS, with no DRC violation
 and an LVS match of each cell and of its merged extraction.
 
 ![Codes and LOCKED in the calibration run at tt](doc/calibration.png)
 
 ![Reflection over the walked codes at tt](doc/reach.png)
 
-The two plots come from the same sign-off run, and `tclsh doc/plots.tcl build/signoff/sutleakcal/spec`
+The two plots come from the sign-off run of commit 396ed36, before the reflector's inductors
+and the receiver changed, and were not made again because gnuplot is not on this machine. `tclsh doc/plots.tcl build/signoff/sutleakcal/spec`
 makes them from any sign-off run through gnuplot, which only this script needs. doc/datasheet.rst holds the pins,
 the application conditions (the board coupler must isolate at least 40 dB at 24.125 GHz), the
 block figures, the crossed corners and the CPU time of each bench.
