@@ -126,7 +126,8 @@ AM-to-PM under gear
 
 IF offsets against the code step
    In the mismatch run the receiver's IF offsets with the LO running were 38.6 and 23.7 mV in
-   sigma (I and Q, 20 seeds at tt, receiver alone with RFIN in 50 Ω), against a code step of
+   sigma (I and Q, 20 seeds at tt, schematic, from offset decks of the receiver alone with RFIN
+   in 50 Ω, run outside the benches), against a code step of
    about 34 mV at the IF, and the engine stopped 2 to 7 codes from the null (19.5 to 23.0 dB at
    calcore's codes). The kit draws npn13G2 mismatch as a 10 % area factor whatever Nx, so the
    quad's switching offset and the bbamp's npn stages could shrink only through less current or
@@ -335,6 +336,12 @@ Mismatch run at the best codes
    the receiver. With the receiver's and comparators' offsets of each sample, the codes that
    calcore reaches gave 19.5 to 23.0 dB on the same circuit. The bench now runs calcore on each
    sample's predicted IF signs and judges the leakage at the codes it reaches.
+
+IF records too short for the MOS bbamp
+   With the MOS bbamp the mismatch run's 2 ns IF records, averaged from 1.5 ns, left the IF model
+   11 to 15.5 mV off the leakage runs in six of eight samples, more than a code step, so the
+   bench refused their codes. The IF settles behind the pair's gate capacitance. The records are
+   now 4 ns, averaged from 3 ns, and the model holds within 4.2 mV.
 
 Time step collapse in the bench coupler
    The first bench coupler delayed its waves by ideal lines. With the antenna on its through
