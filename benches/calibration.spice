@@ -12,13 +12,15 @@ calibration of the whole circuit with its engine
 
 .param release=5n
 
-* Trapezoidal steps with KLU at a 4 ps ceiling, ten points a carrier period, damped (xmu of 0.40),
-* because pure trapezoidal steps collapsed in the LNA's cascode under the full leakage at fast_hot
-* (at 0.25 ns with an xmu of 0.45), and at 2.5 ps at an I code change 122.8 ns into the run at tt
-* and slow_cold. Gear at 1.25 ps costs twice the CPU. A reltol of 2e-3 holds every step at the
-* ceiling with no rejected steps, which saves a sixth of the CPU. The record ends 32 cycles after
-* the release, the settling row's limit.
-.option method=trap klu xmu=0.40 reltol=2e-3
+* Trapezoidal steps with KLU at a 1 ps ceiling, as in every deck of the residual bench.
+* Trapezoidal steps of h answer the carrier as a circuit would at tan(pi f h)/(pi h), 0.19 %
+* above 24.125 GHz at 1 ps and 3.2 % at 4 ps, and through the coupler's quarter-wave sections, the
+* hybrid, the 45 degree line and the tuned stages that turns the loop phase: the residual bench's
+* axis deck turns by 1.2 degrees from 1 ps to 0.5 ps, and by 16 degrees from 3.33 ps to 1 ps. The
+* rule is not damped, because a damped one moves the reactances by another 0.17 %. A reltol of
+* 2e-3 holds every step at the ceiling. The record ends 32 cycles after the release, the
+* settling row's limit.
+.option method=trap klu reltol=2e-3
 
 * supplies
 Vcc vcc 0 {vcc}
@@ -55,7 +57,7 @@ Cifqn ifqn 0 0.5p
 set xtrtol=7
 
 save v(clk) v(rst_n) v(xdut.bias_ok) v(locked) v(ifip) v(ifin) v(xcoupler.e4) v(xcoupler_ref.e4) v(xdut.di0) v(xdut.di1) v(xdut.di2) v(xdut.di3) v(xdut.di4) v(xdut.di5) v(xdut.di6) v(xdut.dq0) v(xdut.dq1) v(xdut.dq2) v(xdut.dq3) v(xdut.dq4) v(xdut.dq5) v(xdut.dq6)
-tran 2p 325n 0 4p
+tran 1p 325n 0 1p
 let ifi = v(ifip) - v(ifin)
 let codei = (v(xdut.di0) gt 0.6) + 2*(v(xdut.di1) gt 0.6) + 4*(v(xdut.di2) gt 0.6) + 8*(v(xdut.di3) gt 0.6) + 16*(v(xdut.di4) gt 0.6) + 32*(v(xdut.di5) gt 0.6) + 64*(v(xdut.di6) gt 0.6)
 let codeq = (v(xdut.dq0) gt 0.6) + 2*(v(xdut.dq1) gt 0.6) + 4*(v(xdut.dq2) gt 0.6) + 8*(v(xdut.dq3) gt 0.6) + 16*(v(xdut.dq4) gt 0.6) + 32*(v(xdut.dq5) gt 0.6) + 64*(v(xdut.dq6) gt 0.6)

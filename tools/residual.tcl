@@ -22,8 +22,12 @@ set centre 64
 set record 1.2e-9
 set settled 0.9e-9
 
-# Take the same trapezoidal step ceiling in every deck, because the board's null moves with it
-set ceiling 3.33p
+# Take the same trapezoidal step ceiling in every deck. Trapezoidal steps of h answer a carrier
+# f as a circuit would at tan(pi f h)/(pi h), which is 0.19 % high at 1 ps and 2.2 % at 3.33 ps,
+# where the board's coupler, the hybrid, the 45 degree line and the tuned stages turned the axis
+# deck's axes by 16 degrees. From 1 ps to 0.5 ps they turn by 1.2 degrees, and the canceller's
+# reflection at seven codes moves by 0.0043 at most.
+set ceiling 1p
 
 # Stride of the two centre lines and the bound on refinement rounds
 set stride 8
@@ -33,14 +37,11 @@ set rounds 4
 set walk_from 0.005
 set walks 10
 
-# IF records of a mismatch sample, averaged from if_from to their end. The IF outputs start
+# IF records of the receiver fit and the leakage runs, averaged from if_from to their end. The IF outputs start
 # from an operating point with the LO off and settle behind the bbamp's gate capacitance, so
 # 2 ns records left the IF model up to 15 mV off the leakage runs, and these keep it within 5 mV.
 set if_record 4.0e-9
 set if_from 3.0e-9
-
-# Keep the comparator clock low through every IF record, so that no kickback lands in its average
-set clock_hold 10n
 
 # Offset search: half span around the receiver's own offset, and bisection steps (0.25 mV)
 set offset_span 0.032
@@ -52,8 +53,10 @@ set neighbours 6
 set near 2.0
 set engine_rounds 8
 
-# Codes measured so far, as "ci cq" -> {re im}, and the CPU spent in ngspice
+# Codes measured so far, as "ci cq" -> {re im}: in measured with the carrier of the leakage
+# runs, in small at small signal, and the CPU spent in ngspice
 set measured [dict create]
+set small [dict create]
 set cpu 0.0
 
 proc say {text} {
@@ -258,32 +261,75 @@ proc measure_codes {name sequence} {
     }
 }
 
-proc entry {codes} {
-    return [concat $codes [dict get $::measured $codes]]
+# Reflection of the canceller alone at small signal, at the codes not yet in that table
+#
+# An AC analysis at the carrier has no step to warp it and costs one operating point a code. The
+# search for the best codes runs on this table, and the estimates of the engine's decisions
+# correct it to the carrier's reflection by what the measured codes show.
+proc measure_small {name sequence} {
+    global small frequency
+    set sequence [lsort -unique [lmap codes $sequence {
+        if {[dict exists $small $codes]} continue
+        set codes
+    }]]
+    if {[llength $sequence] == 0} {
+        return
+    }
+    say "$name: [llength $sequence] codes at small signal"
+    set text [deck_head "canceller code table at small signal"]
+    append text \n [canceller refl]
+    append text \n "Vsource source 0 dc 0 ac 1" \n "Rsource source refl 50"
+    append text \n ".control" \n "save v(port) i(vsense)"
+    set index 0
+    foreach codes $sequence {
+        append text \n [set_bits {*}$codes]
+        append text \n "ac lin 1 $frequency $frequency"
+        append text \n "let g = (v(port) - 50*i(vsense))/(v(port) + 50*i(vsense))"
+        append text \n "let g_re = real(g)" \n "let g_im = imag(g)"
+        append text \n "echo \"$index \$&g_re \$&g_im\" >> $name.gamma" \n "destroy all"
+        incr index
+    }
+    append text \n ".endc" \n ".end"
+    file delete [file join $::work $name.gamma]
+    simulate $name $text {}
+
+    # One line a code, in order: index, real and imaginary part
+    set channel [open [file join $::work $name.gamma] r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[llength $lines] != [llength $sequence]} {
+        error "residual: $name wrote [llength $lines] reflections for [llength $sequence] codes (see $name.log)"
+    }
+    foreach codes $sequence line $lines index [lsearch -all $sequence *] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 3 || [lindex $fields 0] != $index ||
+                ![string is double -strict [lindex $fields 1]] || ![string is double -strict [lindex $fields 2]]} {
+            error "residual: $name wrote '$line' for codes $codes, not its index and a reflection"
+        }
+        dict set small $codes [lrange $fields 1 2]
+    }
+}
+
+# Table entry {ci cq re im} of a code, from the measured table or the small-signal one
+proc entry {codes {table measured}} {
+    return [concat $codes [dict get [set ::$table] $codes]]
 }
 
 # Leakage at RFIN with the canceller at fixed codes, against REFL and RFIN ended in 50 ohm
 #
 # Both are the wave that leaves the coupler toward RFIN, so the receiver's own input match
-# cancels. Returns the residual in dB and the canceller's reflection in the circuit. In a
-# mismatch sample the clock buffer and comparators follow the receiver, the record runs on to
-# settle the IF outputs, and the IF outputs and the wave over their window are returned too.
-proc leakage {phase codes {sample 0}} {
-    global frequency record settled ceiling if_record if_from clock_hold
+# cancels. The record runs on to settle the IF outputs. Returns the residual in dB and the
+# canceller's reflection in the circuit, both over the code table's window, and the IF outputs
+# and the wave over the IF window.
+proc leakage {phase codes} {
+    global frequency record settled ceiling if_record if_from
     set text [deck_head "residual leakage at antenna phase $phase"]
     append text \n [canceller refl]
     append text \n "Xlo loip loin loqp loqn 0 lo_source"
     append text \n "Xtx tx 0 transmitter rise=1p"
     append text \n "Xcoupler tx ant refl rfin 0 coupler"
     append text \n "Xantenna ant 0 antenna phase=$phase"
-    if {$sample} {
-        append text \n [receiver_block $clock_hold]
-    } else {
-        append text \n "Xrx rfin loip loin loqp loqn ifip ifin ifqp ifqn ok vcc vdd 0 receiver"
-        foreach node {ifip ifin ifqp ifqn} {
-            append text \n "C$node $node 0 0.5p"
-        }
-    }
+    append text \n [receiver_load]
     append text \n "Xtx_ref tx_ref 0 transmitter rise=1p"
     append text \n "Xcoupler_ref tx_ref ant_ref refl_ref rfin_ref 0 coupler"
     append text \n "Xantenna_ref ant_ref 0 antenna phase=$phase"
@@ -291,28 +337,16 @@ proc leakage {phase codes {sample 0}} {
     append text \n ".control" \n "set wr_singlescale" \n "set wr_vecnames"
     append text \n [set_bits {*}$codes]
     set vectors {v(xcoupler.e4) v(xcoupler_ref.e4) v(port) i(vsense)}
-    if {$sample} {
-        append text \n "save $vectors v(ifip) v(ifin) v(ifqp) v(ifqn)"
-        append text \n "tran 1p $if_record 0 $ceiling"
-        append text \n "let vi = v(ifip) - v(ifin)" \n "let vq = v(ifqp) - v(ifqn)"
-        lappend vectors vi vq
-    } else {
-        append text \n "save $vectors"
-        append text \n "tran 1p $record 0 $ceiling"
-    }
-    append text \n "wrdata leak$phase $vectors" \n ".endc" \n ".end"
+    append text \n "save $vectors v(ifip) v(ifin) v(ifqp) v(ifqn)"
+    append text \n "tran 1p $if_record 0 $ceiling"
+    append text \n "let vi = v(ifip) - v(ifin)" \n "let vq = v(ifqp) - v(ifqn)"
+    append text \n "wrdata leak$phase $vectors vi vq" \n ".endc" \n ".end"
     set waves [simulate leak$phase $text leak$phase]
 
-    set times [phasor::column $waves time]
-    if {!$sample} {
-        set cancelled [phasor::magnitude [phasor::fit $times [phasor::column $waves v(xcoupler.e4)] $frequency $settled]]
-        set uncancelled [phasor::magnitude [phasor::fit $times [phasor::column $waves v(xcoupler_ref.e4)] $frequency $settled]]
-        return [list [expr {20*log10($uncancelled/$cancelled)}] [port_gamma $waves]]
-    }
-
     # Fit the residual over the same window as the code table, and the IF outputs at the end
+    set times [phasor::column $waves time]
     set fitted {}
-    foreach name {v(xcoupler.e4) v(xcoupler_ref.e4) v(port) i(vsense)} {
+    foreach name $vectors {
         lassign [slice $times [phasor::column $waves $name] 0 $record] t v
         lappend fitted [phasor::fit $t $v $frequency $settled]
     }
@@ -322,15 +356,28 @@ proc leakage {phase codes {sample 0}} {
         [phasor::fit $times [phasor::column $waves v(xcoupler.e4)] $frequency $if_from]]
 }
 
-# Receiver, clock buffer and comparators behind the canceller
+# Receiver behind the canceller, with the IF outputs' loads off the block
 #
-# ngspice draws mismatch in the order in which instances expand, so every deck of a sample
-# places these after the canceller and in the order of spice/sutleakcal.spice. The series
-# sources shift the comparator inputs for the offset search and stay at 0 V elsewhere.
-proc receiver_block {clock_delay} {
+# ngspice draws mismatch in the order in which instances expand, so the receiver follows the
+# canceller in every deck of a sample. The comparators and their clock buffer come after it and
+# draw last, and they take no DC from the IF outputs, so the decks that fit the IF outputs leave
+# them out.
+proc receiver_load {} {
     set lines [list "Xrx rfin loip loin loqp loqn ifip ifin ifqp ifqn ok vcc vdd 0 receiver"]
     foreach node {ifip ifin ifqp ifqn} {
-        lappend lines "C$node $node 0 0.5p" "Vshift$node c$node $node 0"
+        lappend lines "C$node $node 0 0.5p"
+    }
+    return [join $lines \n]
+}
+
+# Clock buffer and comparators behind the receiver, for the offset search
+#
+# They follow the receiver in the order of spice/sutleakcal.spice. The series sources shift the
+# comparator inputs for the offset search.
+proc comparator_block {clock_delay} {
+    set lines {}
+    foreach node {ifip ifin ifqp ifqn} {
+        lappend lines "Vshift$node c$node $node 0"
     }
     lappend lines "Xclock clk 0 smooth_clock vhigh={vdd} delay=$clock_delay" \
         "Xbuffer clk clki clkq vdd 0 clkbuf" \
@@ -355,12 +402,12 @@ proc window_mean {waves name} {
 # The first run has no tone and gives the offsets with the LO running. The tone phasors are
 # fitted from the source itself, so they share the convention of the wave at the coupler.
 proc fit_receiver {amplitude} {
-    global frequency ceiling if_record if_from clock_hold
+    global frequency ceiling if_record if_from
     set text [deck_head "receiver IF model"]
     append text \n [canceller refl] \n "Rrefl refl 0 50"
     append text \n "Xlo loip loin loqp loqn 0 lo_source"
     append text \n "Vtone tone 0 sin(0 0 $frequency 0 0 0)" \n "Rtone tone rfin 50"
-    append text \n [receiver_block $clock_hold]
+    append text \n [receiver_load]
     append text \n ".control" \n "set wr_singlescale" \n "set wr_vecnames"
     append text \n [set_bits 64 64]
     append text \n "save v(tone) v(ifip) v(ifin) v(ifqp) v(ifqn)"
@@ -398,7 +445,7 @@ proc comparator_offsets {} {
     set text [deck_head "comparator offsets"]
     append text \n [canceller refl] \n "Rrefl refl 0 50"
     append text \n "Xlo loip loin loqp loqn 0 lo_source amplitude=0" \n "Rrfin rfin 0 50"
-    append text \n [receiver_block 1n]
+    append text \n [receiver_load] \n [comparator_block 1n]
     append text \n ".control"
     append text \n [set_bits 64 64]
     append text \n "save v(deci) v(decq) v(ifip) v(ifin) v(ifqp) v(ifqn)"
@@ -476,27 +523,88 @@ proc run_engine {image phase} {
     return [engine::run $image [list decide $phase]]
 }
 
-# Reflection at a code for the engine: {re im bound kind}, measured where the table holds it
+# Reflection at a code for the engine: {re im bound kind distance}, measured where the table
+# holds it
+#
+# Elsewhere the small-signal reflection is corrected by the difference between the two tables,
+# of kind near or far by the distance in codes to the nearest code in both, and a code not yet
+# at small signal takes the separable estimate from the centre lines with the coupling term,
+# corrected alike.
 proc reflection {code} {
-    global measured estimates fill_i fill_q centre_gamma kappa near neighbours bound_global bound_local
+    global measured small estimates fill_i fill_q centre_small kappa bound_separable
     if {[dict exists $measured $code]} {
-        return [list {*}[dict get $measured $code] 0.0 measured]
+        return [list {*}[dict get $measured $code] 0.0 measured 0.0]
     }
     if {[dict exists $estimates $code]} {
         return [dict get $estimates $code]
     }
-    lassign [engine::separable $fill_i $fill_q $centre_gamma $code] re im pr pi
-    lassign $kappa kr ki
-    set best [list [expr {$re + $kr*$pr - $ki*$pi}] [expr {$im + $kr*$pi + $ki*$pr}] $bound_global global]
-    if {$bound_local < $bound_global} {
-        set table [lmap codes [dict keys $measured] {entry $codes}]
-        lassign [engine::local_estimate $table $code $neighbours] re im distance
-        if {$distance <= $near} {
-            set best [list $re $im $bound_local local]
-        }
+    lassign [correction $code] dr di bound class distance
+    if {[dict exists $small $code]} {
+        lassign [dict get $small $code] re im
+        set best [list [expr {$re + $dr}] [expr {$im + $di}] $bound $class $distance]
+    } else {
+        lassign [engine::separable $fill_i $fill_q $centre_small $code] re im pr pi
+        lassign $kappa kr ki
+        set best [list [expr {$re + $kr*$pr - $ki*$pi + $dr}] [expr {$im + $kr*$pi + $ki*$pr + $di}] \
+            [expr {$bound_separable + $bound}] separable $distance]
     }
     dict set estimates $code $best
     return $best
+}
+
+# Difference {re im} between the measured and the small-signal tables at a code, its bound,
+# its kind and the distance to the nearest code in both
+#
+# Within near codes of one the bound is the largest error seen there; farther out it grows with
+# the distance at the largest rate seen.
+proc correction {code} {
+    global near bound_near rate_far difference_table
+    lassign [estimate_difference $difference_table $code] dr di distance
+    if {$distance <= $near} {
+        return [list $dr $di $bound_near near $distance]
+    }
+    return [list $dr $di [expr {$rate_far*$distance}] far $distance]
+}
+
+# Entries {ci cq re im} of the difference between the two tables, at every code in both
+proc differences {} {
+    global measured small
+    set found {}
+    dict for {codes gamma} $measured {
+        if {![dict exists $small $codes]} continue
+        lassign $gamma mr mi
+        lassign [dict get $small $codes] sr si
+        lappend found [list {*}$codes [expr {$mr - $sr}] [expr {$mi - $si}]]
+    }
+    return $found
+}
+
+# Difference {re im distance} at a code from a plane through the nearest entries of a table of
+# differences, or the nearest entry's where they do not span both axes, with the distance of
+# the nearest entry in codes
+#
+# The difference changes slowly with the codes: left out in turn, codes within two of another
+# were found again within 0.0003 by the plane and within 0.0022 by the nearest entry alone.
+proc estimate_difference {table code} {
+    global neighbours
+    if {[llength $table] == 0} {
+        error "residual: no code is in both tables, so the small-signal table cannot be corrected"
+    }
+    lassign $code ci cq
+    set nearest {}
+    set distance Inf
+    foreach entry $table {
+        lassign $entry i q dr di
+        set d [expr {hypot($i - $ci, $q - $cq)}]
+        if {$d < $distance} {
+            set distance $d
+            set nearest [list $dr $di]
+        }
+    }
+    if {[llength $table] >= 3 && ![catch {engine::local_estimate $table $code $neighbours} fit]} {
+        return [list {*}[lrange $fit 0 1] $distance]
+    }
+    return [list {*}$nearest $distance]
 }
 
 # One comparator decision of the engine at a code, with its margin and whether it can stand
@@ -514,53 +622,64 @@ proc decide {phase axis code} {
     return [list [engine::comparator $value $offset] $axis {*}$code $margin $kind $trusted]
 }
 
-# Bounds on the two estimates of Gamma, from the errors they make on the table
+# Bounds on the estimates of Gamma, from the errors they make on the tables
 #
-# The global estimate is the separable one with the coupling term fitted to every code off the
-# measured line points. The local one is judged by leaving each code out of its own fit, on
-# codes that lie within near of another. Errors of earlier estimates that were then measured
-# count too.
+# The separable estimate, with the coupling term fitted to every small-signal code off the
+# centre lines, is judged on those codes. The correction is judged by leaving each code of both
+# tables out and estimating its difference from the others: by the error, where the nearest
+# other lies within near codes, and by the error per code of distance beyond. Errors of earlier
+# estimates that were then measured count too.
 proc estimator {line_points} {
-    global measured fill_i fill_q centre_gamma kappa near neighbours bound_global bound_local seen estimates
+    global small fill_i fill_q centre_small kappa near bound_separable bound_near rate_far seen estimates difference_table
     set estimates [dict create]
-    set table [lmap codes [dict keys $measured] {entry $codes}]
+    set difference_table [differences]
 
     set pairs {}
-    foreach entry $table {
-        set codes [lrange $entry 0 1]
+    dict for {codes gamma} $small {
         if {$codes in $line_points} continue
-        lassign [engine::separable $fill_i $fill_q $centre_gamma $codes] re im pr pi
-        lassign $entry - - gr gi
+        lassign [engine::separable $fill_i $fill_q $centre_small $codes] re im pr pi
+        lassign $gamma gr gi
         lappend pairs [list [expr {$gr - $re}] [expr {$gi - $im}] $pr $pi]
     }
     set kappa [engine::coupling $pairs]
     lassign $kappa kr ki
-    set global_errors [lmap pair $pairs {
+    set separable_errors [lmap pair $pairs {
         lassign $pair rr ri pr pi
         expr {hypot($rr - $kr*$pr + $ki*$pi, $ri - $kr*$pi - $ki*$pr)}
     }]
 
-    set local_errors {}
-    foreach entry $table {
-        set others [lsearch -all -inline -exact -not $table $entry]
-        lassign [engine::local_estimate $others [lrange $entry 0 1] $neighbours] re im distance
+    set near_errors {}
+    set far_rates {}
+    foreach entry $difference_table {
+        set others [lsearch -all -inline -exact -not $difference_table $entry]
+        if {[llength $others] == 0} continue
+        lassign [estimate_difference $others [lrange $entry 0 1]] dr di distance
+        set error [codes::distance [list $dr $di] [lrange $entry 2 3]]
         if {$distance <= $near} {
-            lappend local_errors [codes::distance [list $re $im] [lrange $entry 2 3]]
+            lappend near_errors $error
+        } else {
+            lappend far_rates [expr {$error/$distance}]
         }
     }
-    set bound_global [engine::bound [concat $global_errors [dict get $seen global]]]
-    set bound_local [engine::bound [concat $local_errors [dict get $seen local]]]
-    say [format "coupling (%.3f, %.3f); bounds on Gamma %.4f global, %.4f local (%d and %d errors)" \
-        $kr $ki $bound_global $bound_local [expr {[llength $global_errors] + [llength [dict get $seen global]]}] \
-        [expr {[llength $local_errors] + [llength [dict get $seen local]]}]]
+    set bound_separable [engine::bound [concat $separable_errors [dict get $seen separable]]]
+    set rate_far [engine::bound [concat $far_rates [dict get $seen far]]]
+    if {[llength $near_errors] + [llength [dict get $seen near]] > 0} {
+        set bound_near [engine::bound [concat $near_errors [dict get $seen near]]]
+    } else {
+        set bound_near [expr {$rate_far*$near}]
+    }
+    say [format "coupling (%.3f, %.3f); bounds on Gamma %.4f separable, %.4f corrected near, %.5f a code corrected far (%d, %d and %d errors)" \
+        $kr $ki $bound_separable $bound_near $rate_far [llength $separable_errors] [llength $near_errors] [llength $far_rates]]
 }
 
 # Codes that calcore reaches in each phase, measuring every code whose decision could flip
 #
-# Returns the final state of each phase, the rounds of measurements and the codes they took.
+# A doubtful decision at a code with no small-signal reflection measures that first, and one
+# at a code that has it measures the carrier's reflection there. Returns the final state of
+# each phase, the rounds of measurements and the codes measured with the carrier for them.
 proc engine_codes {image line_points} {
-    global phases engine_rounds measured seen
-    set seen [dict create global {} local {}]
+    global phases engine_rounds measured small seen near
+    set seen [dict create separable {} near {} far {}]
     set added 0
     for {set round 1} {1} {incr round} {
         estimator $line_points
@@ -587,12 +706,32 @@ proc engine_codes {image line_points} {
         if {$round > $engine_rounds} {
             error "residual: calcore's decisions still rest on [dict size $doubtful] estimated codes after $engine_rounds rounds"
         }
-        measure_codes engine$round [dict keys $doubtful]
-        incr added [dict size $doubtful]
+        set at_small {}
+        set with_carrier {}
         dict for {codes estimate} $doubtful {
-            lassign $estimate re im bound kind
-            set error [codes::distance [list $re $im] [dict get $measured $codes]]
-            dict lappend seen $kind $error
+            if {[lindex $estimate 3] eq "separable"} {
+                lappend at_small $codes
+            } else {
+                lappend with_carrier $codes
+            }
+        }
+        measure_small small$round $at_small
+        measure_codes engine$round $with_carrier
+        incr added [llength $with_carrier]
+
+        # Record how far each estimate lay from what was then measured
+        set table [differences]
+        dict for {codes estimate} $doubtful {
+            lassign $estimate re im bound kind distance
+            if {$kind eq "separable"} {
+                lassign [estimate_difference $table $codes] dr di
+                lassign [dict get $small $codes] sr si
+                dict lappend seen separable [codes::distance [list $re $im] [list [expr {$sr + $dr}] [expr {$si + $di}]]]
+            } elseif {$kind eq "near"} {
+                dict lappend seen near [codes::distance [list $re $im] [dict get $measured $codes]]
+            } else {
+                dict lappend seen far [expr {[codes::distance [list $re $im] [dict get $measured $codes]]/$distance}]
+            }
         }
     }
 }
@@ -669,7 +808,7 @@ proc local {codes point} {
             || [llength [lsort -unique [lmap entry $near {lindex $entry 1}]]] < 2} {
         set near $codes
     }
-    return [lmap codes $near {entry $codes}]
+    return [lmap codes $near {entry $codes small}]
 }
 
 # Whether the header draws mismatch, from the kit's mismatch sections that it loads
@@ -681,7 +820,7 @@ proc mismatch_sample {header} {
 }
 
 proc main {} {
-    global header netlist work centre phases measured stride rounds walk_from walks pass leak antenna cpu targets
+    global header netlist work centre phases measured small stride rounds walk_from walks pass leak antenna cpu targets
     set header [need_env SIGNOFF_HEADER]
     set netlist [need_env SIGNOFF_NETLIST]
     set work [need_env SIGNOFF_DIR]
@@ -694,7 +833,7 @@ proc main {} {
             [codes::distance [target $phase] $ideal]]
     }
 
-    # Measure the two centre lines
+    # Measure the two centre lines at small signal
     set line_codes {}
     for {set c 0} {$c < 127} {incr c $stride} {
         lappend line_codes $c
@@ -704,12 +843,12 @@ proc main {} {
     foreach c $line_codes {
         lappend sequence [list $c $centre] [list $centre $c]
     }
-    measure_codes lines $sequence
+    measure_small lines $sequence
     set line_points $sequence
-    set line_i [lmap c $line_codes {list $c {*}[dict get $measured [list $c $centre]]}]
-    set line_q [lmap c $line_codes {list $c {*}[dict get $measured [list $centre $c]]}]
-    set centre_gamma [dict get $measured [list $centre $centre]]
-    say [format "Gamma_in(64,64) = (%.4f, %.4f), so the target farthest from it is at antenna phase %.1f deg" \
+    set line_i [lmap c $line_codes {list $c {*}[dict get $small [list $c $centre]]}]
+    set line_q [lmap c $line_codes {list $c {*}[dict get $small [list $centre $c]]}]
+    set centre_gamma [dict get $small [list $centre $centre]]
+    say [format "Gamma_in(64,64) = (%.4f, %.4f) at small signal, so the target farthest from it is at antenna phase %.1f deg" \
         {*}$centre_gamma [codes::farthest_phase $centre_gamma $pass $leak]]
 
     # Start each phase from the separable estimate and one code beside it on each axis
@@ -732,14 +871,14 @@ proc main {} {
         if {[llength $sequence] == 0} {
             break
         }
-        measure_codes refine$round $sequence
+        measure_small refine$round $sequence
         foreach phase $phases {
             dict set tried $phase [lsort -unique [concat [dict get $tried $phase] [dict get $next $phase]]]
             set fitted [codes::solve [local [dict get $tried $phase] [dict get $point $phase]] [target $phase]]
             dict set point $phase $fitted
             set cell [codes::cell {*}$fitted]
             dict set next $phase [lmap codes $cell {
-                if {[dict exists $measured $codes]} continue
+                if {[dict exists $small $codes]} continue
                 set codes
             }]
             say [format "phase %3d, round %d: fitted codes (%.2f, %.2f), %d of its cell still to measure" \
@@ -749,7 +888,7 @@ proc main {} {
 
     # Walk by a shrinking pattern from each nearest code still well off its target, because the
     # local fit stalls where the map bends at the edge of a dead zone
-    set table [lmap codes [dict keys $measured] {entry $codes}]
+    set table [lmap codes [dict keys $small] {entry $codes small}]
     set walk [dict create]
     foreach phase $phases {
         set nearest [codes::nearest $table [target $phase]]
@@ -764,13 +903,13 @@ proc main {} {
             lassign $state current step
             lappend sequence {*}[codes::pattern {*}$current $step]
         }
-        measure_codes walk$round $sequence
+        measure_small walk$round $sequence
         foreach phase [dict keys $walk] {
             lassign [dict get $walk $phase] current step
             set best $current
-            set best_distance [codes::distance [dict get $measured $current] [target $phase]]
+            set best_distance [codes::distance [dict get $small $current] [target $phase]]
             foreach codes [codes::pattern {*}$current $step] {
-                set distance [codes::distance [dict get $measured $codes] [target $phase]]
+                set distance [codes::distance [dict get $small $codes] [target $phase]]
                 if {$distance < $best_distance} {
                     set best $codes
                     set best_distance $distance
@@ -788,52 +927,44 @@ proc main {} {
         }
     }
 
-    # Choose the nearest measured code for each phase
-    set table [lmap codes [dict keys $measured] {entry $codes}]
+    # Choose the nearest code at small signal for each phase, and measure it, the codes a step
+    # from it on each axis and the centre with the carrier. They start the correction of the
+    # small-signal table where calcore's last decisions fall, about half a code from the null at
+    # small signal.
+    set table [lmap codes [dict keys $small] {entry $codes small}]
     set chosen [dict create]
+    set seeds [list [list $centre $centre]]
     foreach phase $phases {
         set nearest [codes::nearest $table [target $phase]]
-        dict set chosen $phase $nearest
-        say [format "phase %3d: codes %s, %.4f from the target" $phase [lrange $nearest 0 1] \
+        dict set chosen $phase [lrange $nearest 0 1]
+        lappend seeds [lrange $nearest 0 1] {*}[codes::pattern {*}[lrange $nearest 0 1] 1]
+        say [format "phase %3d: codes %s, %.4f from the target at small signal" $phase [lrange $nearest 0 1] \
             [codes::distance [lrange $nearest 2 3] [target $phase]]]
     }
-    say "[dict size $measured] codes measured"
-
-    # Judge a mismatch sample at calcore's codes, and skip the axis deck there
-    if {[mismatch_sample $header]} {
-        mismatch_residual $chosen $line_i $line_q $line_points
-        return
-    }
-
-    # Transistor transients with and without cancellation, and the canceller's reflection there
-    set worst Inf
-    set table_error 0.0
+    say "[dict size $small] codes measured at small signal"
+    measure_small seeds $seeds
+    measure_codes best $seeds
     foreach phase $phases {
-        set nearest [dict get $chosen $phase]
-        lassign [leakage $phase [lrange $nearest 0 1]] db gamma
-        set difference [codes::distance $gamma [lrange $nearest 2 3]]
-        say [format "phase %3d: %.2f dB below uncancelled, Gamma_in (%.4f, %.4f) in the circuit against (%.4f, %.4f) in the table, %.4f apart" \
-            $phase $db {*}$gamma {*}[lrange $nearest 2 3] $difference]
-        set worst [expr {min($worst, $db)}]
-        set table_error [expr {max($table_error, $difference)}]
+        set codes [dict get $chosen $phase]
+        say [format "phase %3d: codes %s, %.4f from the target with the carrier, %.4f from the small-signal reflection" \
+            $phase $codes [codes::distance [dict get $measured $codes] [target $phase]] \
+            [codes::distance [dict get $measured $codes] [dict get $small $codes]]]
     }
 
-    set axis [axis_error [lrange [dict get $chosen 0] 0 1]]
-    say [format "%.1f CPU s in ngspice" $cpu]
-    puts [format "worst_db = %.3f" $worst]
-    puts [format "axis_error_deg = %.2f" $axis]
-    puts [format "table_error = %.5f" $table_error]
+    # Axis angle at the nominal corners, from the best codes of antenna phase 0
+    if {![mismatch_sample $header]} {
+        puts [format "axis_error_deg = %.2f" [axis_error [dict get $chosen 0]]]
+    }
+    calcore_residual $line_i $line_q $line_points
 }
 
-# Residual of a mismatch sample at the codes that calcore reaches on that sample's receiver
-#
-# chosen holds the table search's nearest entry for each phase, which gives the best-code
-# figure for comparison.
-proc mismatch_residual {chosen line_i line_q line_points} {
-    global measured phases boards model offsets fill_i fill_q centre_gamma centre cpu
+# Residual at the codes that calcore reaches on the fitted receiver and comparators, with the
+# best of the codes measured with the carrier for comparison
+proc calcore_residual {line_i line_q line_points} {
+    global measured small phases boards model offsets fill_i fill_q centre_small centre cpu
     set fill_i [engine::cubic_fill $line_i]
     set fill_q [engine::cubic_fill $line_q]
-    set centre_gamma [dict get $measured [list $centre $centre]]
+    set centre_small [dict get $small [list $centre $centre]]
 
     # Size the tone like the wave four codes from the null
     set steps {}
@@ -865,8 +996,9 @@ proc mismatch_residual {chosen line_i line_q line_points} {
         if {[dict exists $measured $codes]} continue
         set codes
     }]
+    measure_small finals $missing
     measure_codes finals $missing
-    say "calcore's decisions stand after $rounds rounds, on [expr {$added + [llength [lsort -unique $missing]]}] codes measured for them"
+    say "calcore's decisions stand after $rounds rounds, on [expr {$added + [llength [lsort -unique $missing]]}] codes measured with the carrier for them"
 
     # Leakage at calcore's codes, and the IF outputs there against the model
     set worst Inf
@@ -875,21 +1007,22 @@ proc mismatch_residual {chosen line_i line_q line_points} {
     set table_error 0.0
     set if_error 0.0
     set misses {}
-    set table [lmap codes [dict keys $measured] {entry $codes}]
+    set table [lmap codes [dict keys $small] {entry $codes small}]
+    set measured_table [lmap codes [dict keys $measured] {entry $codes}]
     foreach phase $phases {
         lassign [dict get $results $phase] ci cq locked rise
         set codes [list $ci $cq]
         set line [dict get $boards $phase]
         set gamma [dict get $measured $codes]
-        lassign [leakage $phase $codes 1] db circuit outputs wave
+        lassign [leakage $phase $codes] db circuit outputs wave
 
         set difference [codes::distance $circuit $gamma]
         set table_error [expr {max($table_error, $difference)}]
         set worst [expr {min($worst, $db)}]
 
-        # Best code of the table search, from the board's line
-        set nearest [dict get $chosen $phase]
-        set best_db [residual_db $line [lrange $nearest 2 3]]
+        # Best of the codes measured with the carrier, which hold each phase's null
+        set nearest [lrange [codes::nearest $measured_table [target $phase]] 0 1]
+        set best_db [residual_db $line [dict get $measured $nearest]]
         set best [expr {min($best, $best_db)}]
         set apart [expr {max(abs($ci - [lindex $nearest 0]), abs($cq - [lindex $nearest 1]))}]
         set distance [expr {max($distance, $apart)}]
