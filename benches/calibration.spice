@@ -12,14 +12,10 @@ calibration of the whole circuit with its engine
 
 .param release=5n
 
-* Trapezoidal steps with KLU at a 1 ps ceiling, as in every deck of the residual bench.
-* Trapezoidal steps of h answer the carrier as a circuit would at tan(pi f h)/(pi h), 0.19 %
-* above 24.125 GHz at 1 ps and 3.2 % at 4 ps, and through the coupler's quarter-wave sections, the
-* hybrid, the 45 degree line and the tuned stages that turns the loop phase: the residual bench's
-* axis deck turns by 1.2 degrees from 1 ps to 0.5 ps, and by 16 degrees from 3.33 ps to 1 ps. The
-* rule is not damped, because a damped one moves the reactances by another 0.17 %. A reltol of
-* 2e-3 holds every step at the ceiling. The record ends 32 cycles after the release, the
-* settling row's limit.
+* Trapezoidal steps with KLU at a 1 ps ceiling, as in every deck of the residual bench, whose
+* head gives what the step does to the carrier. The rule is not damped, because a damped one
+* moves the reactances by another 0.17 %. A reltol of 2e-3 holds every step at the ceiling. The
+* record ends 32 cycles after the release, the settling row's limit.
 .option method=trap klu reltol=2e-3
 
 * supplies

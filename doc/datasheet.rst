@@ -65,10 +65,12 @@ BIAS_OK.
 
 The LO drives the quad bases through on-chip coupling capacitors, and the sign loops need the LO
 phase that the benches use. In the bench models the transmitter's EMF is a sine at phase 0, LOQP
-is driven with a sine at 32.5° against it and LOQN in antiphase, and LOIP and LOIN are driven
-90° ahead of LOQP and LOQN, so Q lags I by a quarter period. With the other I/Q order, or with
-a loop phase far from this one, the sign loops run away from the null. The tolerance on this
-phase is not stated yet (signoff/pending, loop-phase-condition).
+is driven with a sine at 47.5° against it and LOQN in antiphase, and LOIP and LOIN are driven
+90° ahead of LOQP and LOQN, so Q lags I by a quarter period. At this phase the largest angle
+between the code axes and the IF axes over the three corners, on the residual bench's axis deck
+at 24.125 GHz, is smallest (Results). With the other I/Q order, or with a loop phase far from
+this one, the sign loops run away from the null. The tolerance on this phase is not stated yet
+(signoff/pending, loop-phase-condition).
 
 Operation
 ---------
@@ -85,7 +87,7 @@ rising and a falling edge.
 Results
 -------
 
-All figures here come from the sign-off run that .ci/run made on a clean clone of commit 78bc77a,
+All figures here come from the sign-off run that .ci/run made on a clean clone of commit 67a499d,
 at the corners tt (1.2 V, 1.8 V, 27 °C), slow_cold (ss, 1.14 V, 1.71 V, -10 °C) and fast_hot (ff,
 1.26 V, 1.89 V, 85 °C). The reflector and both DACs are simulated from their extracted layouts, the
 receiver, comparators and bias cells from their schematics. README.md holds the table of rows. The
@@ -127,7 +129,7 @@ figures behind it, block by block, follow.
    * - bias
      - start-up, BIAS_OK after the ramp
      - 202 ns, 504 ns
-     - 356 ns, 823 ns
+     - 357 ns, 823 ns
      - 129 ns, 310 ns
    * - strongarm
      - decision for 1 mV
@@ -145,22 +147,30 @@ figures behind it, block by block, follow.
      - 0.119 dB, 0.54°
      - 0.110 dB, 0.22°
    * - canceller
-     - residual at eight phases at the best code of a table search, axis angle
-     - 35.9 dB, 9.7°
-     - 34.8 dB, 26.1°
-     - 38.3 dB, 22.1°
+     - residual at eight phases at calcore's codes, axis angle
+     - 28.4 dB, 9.8°
+     - 28.9 dB, 23.4°
+     - 28.7 dB, 23.7°
 
-The canceller row gives each phase's residual at the best code of a table search over the
-canceller's measured code table, which is neither the model's codes, which the specification's row
-asks for, nor the codes that the engine reaches. In the mismatch run below, codes one to three
-codes from the best code gave 5.7 to 13.8 dB less. In each of the eight fixed-seed mismatch samples at tt the residual bench instead runs
-calcore on that sample's IF signs, its receiver and comparator offsets included, and judges the
-leakage at the codes that calcore reaches. There the residual at eight phases is 22.6 to 30.0 dB,
-against 25 dB, and samples 2, 6 and 7 miss it, so that row fails (signoff/pending). At the best codes of the same samples it is
-34.2 to 38.6 dB. The supply power at tt is 21.6 mW with the engine held in reset. The p1db bench gives the IF common
-mode with the LO running at -40 dBm as 0.947, 0.879 and 0.995 V at tt, slow_cold and fast_hot. The LO phase of
-the benches (Application conditions) was set once at tt so that the I and Q axis errors of the
-residual bench's axis deck are about equal there (9.7° and 7.6°).
+The canceller row gives the worst of eight antenna phases at the codes that calcore reaches. The
+residual bench fits the receiver's IF outputs as an affine function of the wave at RFIN with the
+LO running, finds both comparators' offsets with the clock running, runs the unmodified calcore in
+Icarus on the signs that these give, and measures the leakage at the codes where it locks. The
+specification's row asks for the model's codes, and the model is not built yet, so calcore's
+codes stand in for them (signoff/pending, model_agreement). They lie one or two codes from the
+best code measured with the carrier, which gives 35.6, 34.1 and 36.8 dB. In each of the eight
+fixed-seed mismatch samples at tt the bench does the same with the sample's own receiver,
+comparators and reflector. There the residual at eight phases is 23.1 to 26.6 dB, against 25 dB,
+and samples 3, 5, 6 and 7 miss it, so that row fails (signoff/pending). At the best codes of the
+same samples it is 31.5 to 37.4 dB. The supply power at tt is 21.6 mW with the engine held in
+reset. The p1db bench gives the IF common mode with the LO running at -40 dBm as 0.947, 0.879 and
+0.995 V at tt, slow_cold and fast_hot.
+
+The axis angle is the residual bench's axis deck at the codes of antenna phase 0: from there the
+deck steps each code by 6 and takes the angle of each step's IF change against its own IF axis.
+The I and Q code axes lie about 108° apart in the IF plane, so at best each lies 9° off its IF
+axis, and slow_cold and fast_hot turn them by up to 15° from where they lie at tt. The same deck at a 0.5 ps step
+ceiling, run by hand on the same codes, gives 11.0°, 22.2° and 24.9°.
 
 The calibration bench runs the whole circuit with the engine in Icarus through d_cosim, with the
 board coupler of 40 dB isolation and the antenna at 214°, within a degree of the phase whose target
@@ -178,25 +188,24 @@ and the residual over the last 20 ns against the uncancelled wave.
      - Travel of the I and Q codes
      - Residual
    * - tt
-     - 23 cycles
-     - (94, 120)
-     - +30 over 148, +56 over 126
-     - 33.3 dB
+     - 22 cycles
+     - (107, 110)
+     - +43 over 147, +46 over 132
+     - 34.2 dB
    * - slow_cold
      - 17 cycles
-     - (82, 127)
-     - +18 over 144, +63 over 63
-     - 29.1 dB
-   * - fast_hot
-     - 18 cycles
-     - (102, 113)
-     - +38 over 144, +49 over 129
+     - (101, 114)
+     - +37 over 143, +50 over 128
      - 28.9 dB
+   * - fast_hot
+     - 17 cycles
+     - (115, 108)
+     - +51 over 111, +44 over 128
+     - 29.2 dB
 
-At slow_cold the Q code ends at 127, because the target lies on the edge of the code square there.
 The engine still holds each axis after a reversal, so the codes stay where the holds were taken
 and do not follow drift both ways (design review R23). The comparator input settles to 1 % in
-4.63 ns after the first I code change at tt, 4.59 ns at slow_cold and 4.63 ns at fast_hot,
+4.65 ns after the first I code change at tt, 4.63 ns at slow_cold and 4.67 ns at fast_hot,
 because the tap string carries the upper segments' gate capacitance behind the DAC.
 
 .. image:: calibration.png
@@ -264,62 +273,63 @@ large MIMs with -10 °C, is detuned. signoff/pending lists the misses.
 Bench CPU time
 --------------
 
-The whole of .ci/run on a clean clone of commit 78bc77a, with an empty HOME, took 164.6 CPU
-minutes of user time and 1.1 of system time, in 24 minutes 40 s on eight cores, against the 180
-CPU minutes allowed. In that run the residual bench summed 78 CPU minutes of ngspice over its
-eleven runs, 3.4 minutes at each nominal corner and 7.6 to 10.0 minutes a mismatch sample, which
-fits the receiver, bisects both comparators' offsets and measures the codes that calcore needs.
-The other benches' shares were not measured in that run. The table gives them from earlier runs:
-the calibration figure is a `signoff sim` run of its own at tt on an earlier commit, in a work
-tree whose refbias netlist was stale (doc/failures.rst), and the others are `signoff sim` runs of
-commit 720da2c, whose decks have changed since only in the reflector's netlist, the reach bench's
-AC analysis, the p1db bench's common-mode average and the receiver. Both kinds were measured with /usr/bin/time on an eight-core
-machine that ran other simulations at the same time, so they are somewhat high.
+The whole of .ci/run on a clean clone of commit 67a499d, with an empty HOME, took 131.0 CPU
+minutes of user time and 0.5 of system time, in 22 minutes 42 s on eight cores, against the 180
+CPU minutes allowed. The table gives each bench's share from that run as the wall time of its
+runs: every run is one single-threaded ngspice, at most eight ran at once on the eight cores, and
+the shares sum to 130.6 minutes. The residual bench also counts its own ngspice CPU time, 63.1
+minutes over its eleven runs, 5.9 to 7.0 minutes at each nominal corner and 5.1 to 6.0 minutes a
+mismatch sample. The build, the tests and the configurations of dac7, the reflector and the LNA
+took about a minute more. The calibration bench at slow_cold and every run of the residual bench
+exceed their budgets a run.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - CPU
+     - Wall time of its runs
      - Budget
    * - calibration
      - 3
-     - 23 min 57 s a run at tt
+     - 60.7 min (19.4 at tt, 22.3 at slow_cold, 19.0 at fast_hot)
      - 20 min a run
    * - residual
      - 11
-     - 78 min (commit 78bc77a)
+     - 63.6 min
      - 5 min a run
    * - p1db
      - 3
-     - 12 min 25 s
+     - 3.4 min
      - 5 min a run
    * - reach
      - 3
-     - 2 min 54 s (AC analysis, `signoff sim` of each corner on commit 3ff5219)
+     - 1.1 min
      - 2 min a run
    * - linearity
      - 3
-     - 2 min 19 s
+     - 0.8 min
      - 1 min a run
    * - startup
      - 3
-     - 2 min 24 s
+     - 0.5 min
      -
    * - power
      - 1
-     - 1 min 57 s
+     - 0.6 min
      -
    * - comparator, lna_noise, lna_stability
      - 3, 6, 9
-     - 1 min 10 s
+     - 0.3 min
      -
 
-The calibration bench takes trapezoidal steps at a 4 ps ceiling, ten points a carrier period,
-over 325 ns, about 81 000 time points at about 17 ms of CPU each, most of it in the PSP and
-resistor models, which the simulator loads as compiled Verilog-A. The residual bench takes a
-3.33 ps ceiling in every deck. Both drawn cells are simulated from extractions whose parallel
+Every deck of the calibration and residual benches takes trapezoidal steps at a 1 ps ceiling,
+at which the rule answers the 24.125 GHz carrier as a circuit would 0.19 % higher; at 0.5 ps the
+axis deck's angles move by 1.2° at most. The calibration bench's 325 ns then take about 325 000
+time points at about 3.6 ms of CPU each, most of it in the PSP and resistor models, which the
+simulator loads as compiled Verilog-A. The residual bench runs its code search on AC analyses at
+the carrier and simulates with the carrier only the codes that decide each phase, about 2.2 CPU
+seconds each. Both drawn cells are simulated from extractions whose parallel
 fingers are merged into one instance each, because with one instance a finger the calibration
 bench ran past 36 CPU minutes a run.
 

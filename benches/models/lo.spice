@@ -4,7 +4,7 @@
 * against the transmitter's EMF was chosen on the residual bench's axis deck at a 1 ps step, at
 * the three corners, as the one whose largest angle between the code axes and the IF axes is
 * smallest: the I and Q code axes lie about 108 degrees apart in the IF plane at every corner, and
-* the corners turn them by up to 15 degrees.
+* slow_cold and fast_hot turn them by up to 15 degrees from tt.
 .subckt lo_source LOIP LOIN LOQP LOQN VSS freq=24.125e9 phase=47.5 amplitude=0.4
 Vip eip VSS sin(0 {amplitude} {freq} 0 0 {phase + 90})
 Vin ein VSS sin(0 {-amplitude} {freq} 0 0 {phase + 90})

@@ -26,7 +26,7 @@ for Automotive Applications*, section 5.6 (the variable reflector).
 ## Results
 
 Every figure below comes from the sign-off run that .ci/run made on a clean clone of commit
-78bc77a (`signoff run signoff/sutleakcal.toml`, which ended SIGNOFF OPEN with every miss on the
+67a499d (`signoff run signoff/sutleakcal.toml`, which ended SIGNOFF OPEN with every miss on the
 pending list), at the typical, slow_cold and fast_hot corners, with the worst corner named. The
 reflector and both DACs are simulated from their extracted layouts (build/layout/*.pex.spice),
 every other block from its schematic. No figure comes from the model, which is not built yet.
@@ -34,11 +34,11 @@ signoff/pending lists each row that is not met, with its reason.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| Residual leakage after the start-up search, whole circuit with its engine, antenna at 214° | at least 25 dB | 33.3 dB | 28.9 dB | fast_hot | met |
-| Cycles from reset release until both codes settle and hold | at most 32 | 23 | 23 | tt | met |
-| Comparator input settling after a code change (own row) | at most 4 ns | 4.63 ns | 4.63 ns | fast_hot | missed, pending |
-| Residual leakage at eight antenna phases, at the best code of a table search | at least 25 dB | 35.9 dB | 34.8 dB | slow_cold | at the best code only, not at the model's codes that the row asks for, because the model is not built (pending) |
-| The same over 8 fixed-seed mismatch samples at tt, at the codes that calcore reaches | at least 25 dB | | 22.6 dB | sample 6 | failing, pending |
+| Residual leakage after the start-up search, whole circuit with its engine, antenna at 214° | at least 25 dB | 34.2 dB | 28.9 dB | slow_cold | met |
+| Cycles from reset release until both codes settle and hold | at most 32 | 22 | 22 | tt | met |
+| Comparator input settling after a code change (own row) | at most 4 ns | 4.65 ns | 4.67 ns | fast_hot | missed, pending |
+| Residual leakage at eight antenna phases, at the codes that calcore reaches on the fitted receiver and comparators | at least 25 dB | 28.4 dB | 28.4 dB | tt | met at calcore's codes, which stand in for the model's codes that the row asks for until the model is built (pending) |
+| The same over 8 fixed-seed mismatch samples at tt, at the codes that calcore reaches | at least 25 dB | | 23.1 dB | sample 7 | failing, pending |
 | Reflector reach at 24.125 GHz | at least 0.28 | 0.293 | 0.291 | slow_cold | met |
 | Change of \|Γin\| from -20 to 0 dBm | at most 0.5 dB | 0.089 dB | 0.119 dB | slow_cold | met |
 | Change of the phase of Γin from -20 to 0 dBm | at most 3° | 0.35° | 0.54° | slow_cold | met |
@@ -47,7 +47,7 @@ signoff/pending lists each row that is not met, with its reason.
 | LNA stability factor μ, 1 to 100 GHz | at least 1 | 1.20 | 1.18 | slow_cold, 85 °C | met |
 | Bias start-up after the supply ramp | at most 1000 ns | 202 ns | 357 ns | slow_cold | met |
 | Supply power, both supplies | at most 40 mW | 21.6 mW | | tt | met |
-| Axis angle at the IF outputs (own row) | at most 30° | 9.7° | 26.1° | slow_cold | met |
+| Axis angle at the IF outputs (own row) | at most 30° | 9.8° | 23.7° | fast_hot | met |
 | Reflector step per code (own row) | at most 0.006 | 0.0104 | 0.0111 | slow_cold | missed, pending |
 | \|Γin(64,64)\| (own row) | at least 0.1 | 0.132 | 0.115 | fast_hot | met |
 | AM-to-PM at -18 dBm (own row) | at most 20° | 5.8° | 6.1° | slow_cold | met |
@@ -58,9 +58,9 @@ signoff/pending lists each row that is not met, with its reason.
 The drawn reflector's terminations run from a conductance of about 0.03 of the port's at code 0
 to about 6 at code 127. Each ballasted segment has its drain on the port and its rppd ballast from
 source to VS, and the hybrid, the 45° line, the tuning inductors and the 27.5 Ω isolated port were
-fitted on the extracted cell. The price of that span is the step per code, 0.0111 at worst. At
-slow_cold the bench's antenna phase puts the target on the edge of the code square, where the Q
-code ends at 127. signoff/reflector.toml and signoff/dac7.toml end SIGNOFF PASS, with no DRC violation
+fitted on the extracted cell. The price of that span is the step per code, 0.0111 at worst.
+The benches drive LOQP at 47.5° against the transmitter's EMF (doc/datasheet.rst, application
+conditions). signoff/reflector.toml and signoff/dac7.toml end SIGNOFF PASS, with no DRC violation
 and an LVS match of each cell and of its merged extraction.
 
 ![Codes and LOCKED in the calibration run at tt](doc/calibration.png)
