@@ -169,8 +169,9 @@ reset. The p1db bench gives the IF common mode with the LO running at -40 dBm as
 The axis angle is the residual bench's axis deck at the codes of antenna phase 0: from there the
 deck steps each code by 6 and takes the angle of each step's IF change against its own IF axis.
 The I and Q code axes lie about 108° apart in the IF plane, so at best each lies 9° off its IF
-axis, and slow_cold and fast_hot turn them by up to 15° from where they lie at tt. The same deck at a 0.5 ps step
-ceiling, run by hand on the same codes, gives 11.0°, 22.2° and 24.9°.
+axis, and slow_cold and fast_hot turn them by up to 15° from where they lie at tt. The same axis
+decks with the step ceiling set to 0.5 ps, run by hand on the same codes and the same extracted
+reflector and dac7, give 11.0°, 22.2° and 24.9°.
 
 The calibration bench runs the whole circuit with the engine in Icarus through d_cosim, with the
 board coupler of 40 dB isolation and the antenna at 214°, within a degree of the phase whose target
@@ -326,10 +327,11 @@ exceed their budgets a run.
 Every deck of the calibration and residual benches takes trapezoidal steps at a 1 ps ceiling,
 at which the rule answers the 24.125 GHz carrier as a circuit would 0.19 % higher; at 0.5 ps the
 axis deck's angles move by 1.2° at most. The calibration bench's 325 ns then take about 325 000
-time points at about 3.6 ms of CPU each, most of it in the PSP and resistor models, which the
-simulator loads as compiled Verilog-A. The residual bench runs its code search on AC analyses at
-the carrier and simulates with the carrier only the codes that decide each phase, about 2.2 CPU
-seconds each. Both drawn cells are simulated from extractions whose parallel
+time points at about 3.6 ms of CPU each. An earlier profile of this bench at a 4 ps ceiling
+found most of the CPU in the PSP and resistor models, which the simulator loads as compiled
+Verilog-A; it was not profiled again at 1 ps. The residual bench runs its code search on AC
+analyses at the carrier and simulates with the carrier only the codes that decide each phase,
+about 2.2 CPU seconds each. Both drawn cells are simulated from extractions whose parallel
 fingers are merged into one instance each, because with one instance a finger the calibration
 bench ran past 36 CPU minutes a run.
 

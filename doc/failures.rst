@@ -495,22 +495,23 @@ Loop phase at a warped carrier
    24.9 GHz. The board coupler's lumped quarter-wave sections, the hybrid, the 45° line and the
    receiver's tuned stages turned the loop phase by about 16° there. The LO phase, 32.5° on LOQP,
    had been set at tt on the residual bench's axis deck at 3.33 ps, and both benches judged the
-   main job on the same warped carrier, so they agreed with it. At a 1 ps ceiling (0.19 % warp;
-   from 1 to 0.5 ps the axis deck moved by 1.2° at most and the canceller's reflection at seven
-   codes by 0.0043) the same LO gave axis angles of 24.8°, 9.3° and 38.7° at tt, slow_cold and
+   main job on the same warped carrier, so they agreed with it. In `signoff sim` runs of the
+   benches of commit 43f8598 (1 ps ceiling, 0.19 % warp), with the old LO, the extracted
+   reflector and dac7 and the other blocks from schematics, the same LO gave axis angles of 24.8°, 9.3° and 38.7° at tt, slow_cold and
    fast_hot against 30°, and at calcore's codes 28.5, 31.3 and 24.75 dB (fast_hot at antenna
    phase 225°) against 25 dB. At fast_hot the calibration bench ran its codes to (0, 0) with
-   LOCKED low, at -8.3 dB. Both benches now take 1 ps, and the LO phase was chosen again on the
+   LOCKED low, at -8.3 dB. From 1 to 0.5 ps the axis deck moved by 1.2° at most and the
+   canceller's reflection at seven codes by 0.0043. Both benches now take 1 ps, and the LO phase was chosen again on the
    axis deck at 1 ps over the three corners: at 47.5° on LOQP the largest angle is smallest. The
    clean-clone run of commit 67a499d gives axis angles of 9.8°, 23.4° and 23.7°, 28.4, 28.9 and
    28.7 dB at calcore's codes, 23.1 dB at worst in the mismatch run (22.6 dB before), and lock
    after 22, 17 and 17 cycles with 34.2, 28.9 and 29.2 dB in the calibration bench. The
    comparator input settles in 4.67 ns at worst, 4.63 ns before.
 
-   - At 1 ps the damped rule of the calibration bench stopped at tt and fast_hot, 0.2 ns after a
-     CLK rising edge (252.8 and 242.8 ns), with a time step too small in the bias cell's Q3, the
-     start-up sense, which sits in deep saturation with 6 mV from collector to emitter. slow_cold
-     ran through. The undamped rule runs through at every corner, and the bench takes it; the
+   - At 1 ps with the old LO the damped rule of the calibration bench stopped at tt and
+     fast_hot, 0.2 ns after a CLK rising edge (252.8 and 242.8 ns), with a time step too small
+     in the bias cell's Q3, the start-up sense, which sits in deep saturation with 6 mV from
+     collector to emitter. slow_cold ran through. The undamped rule runs through at every corner, and the bench takes it; the
      damping would also move the reactances by 0.17 %. The bias cell itself is not changed.
    - At 1 ps each code of the residual bench measured with the carrier costs about 2.2 CPU s, so
      its code search now runs on AC analyses at the carrier, and only the codes that decide each

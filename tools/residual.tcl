@@ -231,13 +231,18 @@ proc board_targets {phases} {
     return $targets
 }
 
+# Codes of a sequence not yet in a table (measured or small), each once, sorted
+proc unmeasured {table sequence} {
+    return [lsort -unique [lmap codes $sequence {
+        if {[dict exists [set ::$table] $codes]} continue
+        set codes
+    }]]
+}
+
 # Measure the reflection of the canceller alone at the codes not yet in the table
 proc measure_codes {name sequence} {
     global measured record ceiling
-    set sequence [lsort -unique [lmap codes $sequence {
-        if {[dict exists $measured $codes]} continue
-        set codes
-    }]]
+    set sequence [unmeasured measured $sequence]
     if {[llength $sequence] == 0} {
         return
     }
@@ -268,10 +273,7 @@ proc measure_codes {name sequence} {
 # correct it to the carrier's reflection by what the measured codes show.
 proc measure_small {name sequence} {
     global small frequency
-    set sequence [lsort -unique [lmap codes $sequence {
-        if {[dict exists $small $codes]} continue
-        set codes
-    }]]
+    set sequence [unmeasured small $sequence]
     if {[llength $sequence] == 0} {
         return
     }
@@ -877,10 +879,7 @@ proc main {} {
             set fitted [codes::solve [local [dict get $tried $phase] [dict get $point $phase]] [target $phase]]
             dict set point $phase $fitted
             set cell [codes::cell {*}$fitted]
-            dict set next $phase [lmap codes $cell {
-                if {[dict exists $small $codes]} continue
-                set codes
-            }]
+            dict set next $phase [unmeasured small $cell]
             say [format "phase %3d, round %d: fitted codes (%.2f, %.2f), %d of its cell still to measure" \
                 $phase $round {*}$fitted [llength [dict get $next $phase]]]
         }
@@ -992,13 +991,10 @@ proc calcore_residual {line_i line_q line_points} {
     set image [engine::compile $::root $::work]
     lassign [engine_codes $image $line_points] results rounds added
     set finals [lmap phase $phases {lrange [dict get $results $phase] 0 1}]
-    set missing [lmap codes $finals {
-        if {[dict exists $measured $codes]} continue
-        set codes
-    }]
+    set missing [unmeasured measured $finals]
     measure_small finals $missing
     measure_codes finals $missing
-    say "calcore's decisions stand after $rounds rounds, on [expr {$added + [llength [lsort -unique $missing]]}] codes measured with the carrier for them"
+    say "calcore's decisions stand after $rounds rounds, on [expr {$added + [llength $missing]}] codes measured with the carrier for them"
 
     # Leakage at calcore's codes, and the IF outputs there against the model
     set worst Inf
